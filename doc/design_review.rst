@@ -1,0 +1,80 @@
+Design review findings
+======================
+
+The notch biquad's plan went through two reviews against the specification. This table keeps every finding with its failing case, how we answered it, and the test or run that must show it. A state of *open* means that the covering test is not built yet and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR-1
+     - The 90 degree lock lands on the transmission zero, because integrator A lags the input by exactly 90 degrees wherever the output is zero. A ``Gin`` made 6.7 % high only moves the lock, and the depth at the new lock stays high. Only a reading at the fault-free lock voltage shows the loss (26.6 dB).
+     - high
+     - The lock is kept. Depth at the lock is limited only by loss and excess phase at integrator A. The half-segment fault is planted in a direct branch of ``Gin`` and is expected to escape the depth row in this release, so it will be listed as a miss with this reason.
+     - The half-segment ``[[fault]]`` and a study run of the faulted biquad at the fault-free lock voltage.
+     - open (``lsf:fault:half_segment``, ``lsf:study:held_voltage``)
+   * - DR-2
+     - The lead from finite OTA gain is ``sum(gA + gB) / (A0 G)``, because both quads on integrator A's virtual ground load it. With ``(gA + gB) / G`` of 4.1 to 6.7, 60 dB of gain costs 0.49 to 0.77 degrees against the 0.47 degrees that 40 dB allows.
+     - high
+     - The OTA must give 80 dB loaded gain and 200 kHz unity-gain frequency at every corner. The hand analysis budgets the phase per corner before choosing the compensation.
+     - A hand-analysis case with ``(gA + gB) / G = 4.45`` and A0 = 1000 that must report about 39.4 dB and fail; the ``ota`` bench; ``tune`` at ff 70 C.
+     - open (``lsf:case:dr2_budget``, ``lsf:bench:ota``, ``lsf:bench:tune``). The ``quad`` bench already prints the ratio: 4.09 at tt, 27 C, VC = 0.125 V (``make bench-quad``).
+   * - DR-3
+     - The first conductance table held one side's current over the full differential voltage, which is half of ``i_d / v_d``. Sized from it, the filter misses the top of the tuning range at ss 0 C.
+     - high
+     - G is defined as ``(i(OUTP) - i(OUTN)) / v_d``, which equals ``gA - gB``. 13 segments for ``Gin``, ``G12`` and ``G21`` and 9 for ``GQ`` put tt near VC = 0.125 V.
+     - ``quad-1.1`` in ``tests/quad.test``: one 20 um segment a branch at tt, 27 C, VC = 0.125 V against 164 nS within 5 %, so a factor of 2 fails. Later a hand-analysis case against the same bench, and the ``range`` bench at ss 0 C.
+     - ``quad-1.1`` built and passing; hand-analysis case and ``range`` open (``lsf:case:dr3_g``, ``lsf:bench:range``)
+   * - DR-4
+     - At VC = 0 every quad has G = 0, the response is flat, and a search could read the sweep edge as a notch or lose its bisection bracket. A tuning loop could rest at VC = 0.
+     - high
+     - Searches start at 10 mV, a notch must lie inside the band and at least 20 dB below the DC gain, and the bisection fails without a sign change in its bracket. The charge pump powers up with VC mid-range.
+     - A flat-response case that must fail ``range``, a bracket without a lock that must fail ``tune``, and the charge pump's start-up bench.
+     - open (``lsf:case:flat_range``, ``lsf:case:no_lock_tune``, ``lsf:bench:pump``)
+   * - DR-5
+     - 30 x 30 um MIM units of about 1.8 pF make 20 pF eleven units, so the six capacitors are 66 units and the array with its dummy ring near 117,000 um2, not 80,000.
+     - medium
+     - The area budget is 200,000 um2, inside the 300,000 um2 limit.
+     - The area row and an unbounded area goal for ``lsf_capmim``.
+     - open (``notch:spec:area``, ``lsf:cell:lsf_capmim``)
+   * - DR-6
+     - Model loading, long transients and six planted faults push CI past its 60 minutes on one core.
+     - medium
+     - Faults rebuild only what their patch touches and independent runs use separate cores.
+     - The time of each full CI run, given in the closing note of each change, kept 25 % under 60 minutes on 2 cores.
+     - tracked per change
+   * - DR-7
+     - Swapping the OTA inputs in its subcircuit line changes only the port order, so LVS of the OTA alone may pass.
+     - medium
+     - The fault is planted with the OTA. If the OTA's own LVS passes it, it is listed as a miss until ``lsf_notch`` exists, where it must fail LVS.
+     - The swapped-input ``[[fault]]`` at the OTA and at the biquad.
+     - open (``lsf:fault:swapped_ota_inputs``)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 2R-1
+     - In the passband integrator A swings 13/9 = 1.44 times the output, and at the notch it carries the whole 100 Hz input. A 200 mVpp differential signal at 10 Hz with equal 100 Hz interference peaks near 122 mV per side at integrator A, above the OTA's 100 mV target, before the OTA offset amplified by the quads' self-admittance is added. No bench applies both tones.
+     - high
+     - The OTA's swing target at integrator A will be set from 1.44 times the signal plus the interference plus the amplified offset, with the largest interference amplitude stated in the design. A two-tone transient bench at every corner will check 100 Hz rejection and 10 Hz distortion together.
+     - The ``two_tone`` bench and the interference study. The OTA and the biquad are not built yet, so nothing could be simulated for this case.
+     - open (``lsf:bench:two_tone``, ``lsf:study:interference``)

@@ -1,0 +1,7 @@
+* lsf_quad_w0p42_l20_n1: balanced MOS-resistor quad of four lsf_mosres_w0p42_l20_n1
+.subckt lsf_quad_w0p42_l20_n1 INP INN OUTP OUTN GD GC W
+XDP INP OUTP GD W lsf_mosres_w0p42_l20_n1
+XCP INN OUTP GC W lsf_mosres_w0p42_l20_n1
+XCN INP OUTN GC W lsf_mosres_w0p42_l20_n1
+XDN INN OUTN GD W lsf_mosres_w0p42_l20_n1
+.ends

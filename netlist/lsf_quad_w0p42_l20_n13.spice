@@ -1,0 +1,7 @@
+* lsf_quad_w0p42_l20_n13: balanced MOS-resistor quad of four lsf_mosres_w0p42_l20_n13
+.subckt lsf_quad_w0p42_l20_n13 INP INN OUTP OUTN GD GC W
+XDP INP OUTP GD W lsf_mosres_w0p42_l20_n13
+XCP INN OUTP GC W lsf_mosres_w0p42_l20_n13
+XCN INP OUTN GC W lsf_mosres_w0p42_l20_n13
+XDN INN OUTN GD W lsf_mosres_w0p42_l20_n13
+.ends

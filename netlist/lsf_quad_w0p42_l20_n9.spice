@@ -1,0 +1,7 @@
+* lsf_quad_w0p42_l20_n9: balanced MOS-resistor quad of four lsf_mosres_w0p42_l20_n9
+.subckt lsf_quad_w0p42_l20_n9 INP INN OUTP OUTN GD GC W
+XDP INP OUTP GD W lsf_mosres_w0p42_l20_n9
+XCP INN OUTP GC W lsf_mosres_w0p42_l20_n9
+XCN INP OUTN GC W lsf_mosres_w0p42_l20_n9
+XDN INN OUTN GD W lsf_mosres_w0p42_l20_n9
+.ends

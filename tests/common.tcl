@@ -1,0 +1,126 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build tests]
+file mkdir $scratch
+source [file join $root bench run.tcl]
+
+# A deck with some text replaced, written where the runner can use it
+proc deck_copy {deck folder replacements} {
+    global root
+    set handle [open [file join $root $deck]]
+    set text [read $handle]
+    close $handle
+    set text [string map $replacements $text]
+    set text [string map [list ../netlist/ $root/netlist/ ../tests/ $root/tests/] $text]
+    file mkdir $folder
+    set copy [file join $folder [file tail $deck]]
+    set handle [open $copy w]
+    puts -nonewline $handle $text
+    close $handle
+    return $copy
+}
+
+# Run a bench in a child tclsh, so that its error exit does not end the test file
+proc bench_values {deck folder args} {
+    global root
+    set status [catch {exec tclsh [file join $root bench run.tcl] $deck $folder {*}$args 2>@1} output]
+    if {$status} {
+        return -code error $output
+    }
+    set values {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc within {value expected fraction} {
+    expr {abs($value - $expected) <= $fraction * abs($expected)}
+}
+
+proc magic_cell {generator parameters outdir} {
+    global root env
+    set env(LSF_GENERATOR) $generator
+    set env(LSF_PARAMS) $parameters
+    set env(LSF_OUTDIR) $outdir
+    file mkdir $outdir
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc [file join $root layout make_cell.tcl] < /dev/null 2>@1} output]
+    return [list $status $output]
+}
+
+# Rectangles of one layer in a .mag file, in internal units
+proc mag_rects {path layer} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set rects {}
+    set current ""
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> current]} {
+            continue
+        }
+        if {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            lappend rects [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $rects
+}
+
+# Number of groups of rectangles that touch or overlap
+proc rect_groups {rects} {
+    set count [llength $rects]
+    for {set index 0} {$index < $count} {incr index} {
+        set parent($index) $index
+    }
+    proc find {index} {
+        upvar parent parent
+        while {$parent($index) != $index} {
+            set index $parent($index)
+        }
+        return $index
+    }
+    for {set first 0} {$first < $count} {incr first} {
+        lassign [lindex $rects $first] ax1 ay1 ax2 ay2
+        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
+            lassign [lindex $rects $second] bx1 by1 bx2 by2
+            if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
+                set parent([find $first]) [find $second]
+            }
+        }
+    }
+    set roots {}
+    for {set index 0} {$index < $count} {incr index} {
+        dict set roots [find $index] 1
+    }
+    return [dict size $roots]
+}
+
+# Devices of a cell as Magic extracts them: a list of {model w l}
+proc extracted_devices {cell magdir outdir} {
+    global root env
+    file mkdir $outdir
+    set env(LSF_CELL) $cell
+    set env(LSF_MAGDIR) [file normalize $magdir]
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $outdir
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc [file join $root tests extract_devices.tcl] < /dev/null 2>@1} output]
+    cd $here
+    set netlist [file join $outdir $cell.spice]
+    if {$status || ![file exists $netlist]} {
+        return -code error "extraction of $cell failed: $output"
+    }
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set devices {}
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        if {[regexp -nocase {^X\S+\s.*\s(sky130_fd_pr__\S+).*\sw=(\S+).*\sl=(\S+)} $line -> model w l]} {
+            lappend devices [list $model $w $l]
+        }
+    }
+    return $devices
+}

@@ -1,0 +1,49 @@
+# lynslowfilter
+
+lynslowfilter is a library of Magic Tcl layout generators for very-low-frequency MOSFET-C filters on SKY130. We prove it with `lsf_notch`, a fully balanced 100 Hz notch biquad for an optical-sensor front end: it passes a chopped LED signal at 8 to 15 Hz and rejects 100 Hz interference from a 1.2 V supply. The resistors are long triode `pfet_01v8_lvt` devices arranged as balanced four-transistor quads, the capacitors are `cap_mim_m3_1` arrays, and one control voltage `VC` tunes the filter.
+
+Netlists are hand-written SPICE under `netlist/`, benches are ngspice decks under `bench/`, and the layout generators under `layout/` are Magic Tcl.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| Magic with the sky130A technology (`PDK_ROOT`) | layout generation, extraction, DRC |
+| netgen | LVS |
+| ngspice | benches |
+| KLayout | the kit's DRC deck |
+| Tcl 8.6 with tcllib | generators, bench runner, tests |
+| `signoff` | the project's sign-off |
+
+`signoff` judges what the project builds. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and nothing is released while that list holds a row.
+
+## Use
+
+On a fresh machine, from the top of the repository:
+
+    make        # builds every layout under build/mag and runs the quad bench at tt, 27 C
+    make test   # runs the tests, then signoff run signoff/notch.toml
+
+`make layout`, `make bench-quad`, `make tests` and `make signoff` run the parts alone. `make clean` removes `build/`.
+
+## Cells
+
+| cell | contents | ports |
+| --- | --- | --- |
+| `lsf_mosres_wW_lL_nN` | N `pfet_01v8_lvt` segments of W by L um in series on one diffusion strip, in its own n-well | `A B G W` |
+| `lsf_quad_wW_lL_nN` | four equal `lsf_mosres` in a common-centroid stack | `INP INN OUTP OUTN GD GC W` |
+
+The library builds the quads of 13, 9 and 1 segments of W = 0.42 um, L = 20 um. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. One generator run draws a cell of any size:
+
+    LSF_GENERATOR=lsf_quad LSF_PARAMS="w 0.42 l 20 n 13" LSF_OUTDIR=build/mag \
+        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/make_cell.tcl
+
+A parameter outside the kit's limits stops the generator with a message that names it, and no `.mag` is left behind.
+
+## Benches
+
+A bench runs outside signoff at any corner:
+
+    tclsh bench/run.tcl bench/quad.sp build/bench/quad_ss_0 -process ss -temp 0 -res high -cap high
+
+The design is described in `doc/`, and the design review's findings with the state of their tests are in `doc/design_review.rst`.
