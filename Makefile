@@ -9,7 +9,18 @@ GENERATOR = layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_mosres.tcl
 SEGMENTS = 13 9 1
 QUADS = $(foreach n,$(SEGMENTS),build/mag/lsf_quad_w0p42_l20_n$(n).mag)
 
-.PHONY: all layout bench-quad test tests signoff clean
+CORNERS = tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70
+corner_tt_27 = -process tt -temp 27
+corner_tt_0 = -process tt -temp 0
+corner_tt_70 = -process tt -temp 70
+corner_ss_0 = -process ss -temp 0 -res high -cap high
+corner_ss_70 = -process ss -temp 70 -res high -cap high
+corner_ff_0 = -process ff -temp 0 -res low -cap low
+corner_ff_70 = -process ff -temp 70 -res low -cap low
+DEVICEDATA = $(foreach corner,$(CORNERS),build/analysis/devicedata_$(corner).txt)
+INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt)
+
+.PHONY: all layout bench-quad devicedata sizing-build sizing integrator test tests signoff clean
 
 all: layout bench-quad
 
@@ -27,12 +38,38 @@ bench-quad:
 	tclsh bench/run.tcl bench/quad.sp build/bench/quad_tt_27 > build/bench/quad_tt_27.txt
 	@cat build/bench/quad_tt_27.txt
 
-tests: layout
+devicedata: $(DEVICEDATA)
+
+# A failed run leaves no table behind
+build/analysis/devicedata_%.txt: analysis/devicedata.sp bench/run.tcl netlist/lsf_quad_w0p42_l20_n1.spice netlist/lsf_mosres_w0p42_l20_n1.spice
+	@mkdir -p build/analysis
+	tclsh bench/run.tcl $< build/analysis/devicedata_$* $(corner_$*) > $@.part
+	mv $@.part $@
+
+# signoff compares the committed copies with the ones built here
+sizing-build: $(DEVICEDATA)
+	tclsh analysis/sizing.tcl -data build/analysis -doc build/analysis/sizing.md -sizes build/analysis/sizes.tcl
+
+sizing: sizing-build
+	cp build/analysis/sizing.md doc/sizing.md
+	cp build/analysis/sizes.tcl layout/sizes.tcl
+
+# Compensation of the sizing, negative for the cross kind
+CCOMP_FF = $(shell echo 'source layout/sizes.tcl; set c [dict get $$lsf_sizes compensation]; puts [expr {[dict get $$c kind] eq "cross" ? -[dict get $$c c_ff] : [dict get $$c c_ff]}]' | tclsh)
+
+integrator: $(INTEGRATOR)
+
+build/analysis/integrator_%.txt: bench/integrator.sp bench/run.tcl layout/sizes.tcl
+	@mkdir -p build/analysis
+	tclsh bench/run.tcl $< build/analysis/integrator_$* $(corner_$*) -params "ccomp_ff=$(CCOMP_FF)" > $@.part
+	mv $@.part $@
+
+tests: layout sizing-build
 	tclsh tests/all.tcl
 
 test: tests signoff
 
-signoff: layout
+signoff: layout sizing-build
 	$(SIGNOFF)
 
 clean:

@@ -26,14 +26,14 @@ First review
      - The lead from finite OTA gain is ``sum(gA + gB) / (A0 G)``, because both quads on integrator A's virtual ground load it. With ``(gA + gB) / G`` of 4.1 to 6.7, 60 dB of gain costs 0.49 to 0.77 degrees against the 0.47 degrees that 40 dB allows.
      - high
      - The OTA must give 80 dB loaded gain and 200 kHz unity-gain frequency at every corner. The hand analysis budgets the phase per corner before choosing the compensation.
-     - A hand-analysis case with ``(gA + gB) / G = 4.45`` and A0 = 1000 that must report about 39.4 dB and fail; the ``ota`` bench; ``tune`` at ff 70 C.
-     - open (``lsf:case:dr2_budget``, ``lsf:bench:ota``, ``lsf:bench:tune``). The ``quad`` bench already prints the ratio: 4.09 at tt, 27 C, VC = 0.125 V (``make bench-quad``).
+     - ``sizing-5.1`` in ``tests/sizing.test``: ``(gA + gB) / G = 4.45`` on two quads with A0 = 1000 reports 39.3 dB and fails the 40 dB check. The hand analysis gives the budget per corner (Hand sizing, Phase budget and notch depth). Later the ``ota`` bench and ``tune`` at ff 70 C.
+     - ``sizing-5.1`` built and passing. The ratio is 4.14 at tt, 27 C and 6.77 at ff, 70 C at the lock (``make sizing``). ``ota`` and ``tune`` open (``lsf:bench:ota``, ``lsf:bench:tune``)
    * - DR-3
      - The first conductance table held one side's current over the full differential voltage, which is half of ``i_d / v_d``. Sized from it, the filter misses the top of the tuning range at ss 0 C.
      - high
      - G is defined as ``(i(OUTP) - i(OUTN)) / v_d``, which equals ``gA - gB``. 13 segments for ``Gin``, ``G12`` and ``G21`` and 9 for ``GQ`` put tt near VC = 0.125 V.
-     - ``quad-1.1`` in ``tests/quad.test``: one 20 um segment a branch at tt, 27 C, VC = 0.125 V against 164 nS within 5 %, so a factor of 2 fails. Later a hand-analysis case against the same bench, and the ``range`` bench at ss 0 C.
-     - ``quad-1.1`` built and passing; hand-analysis case and ``range`` open (``lsf:case:dr3_g``, ``lsf:bench:range``)
+     - ``quad-1.1`` in ``tests/quad.test``: one 20 um segment a branch at tt, 27 C, VC = 0.125 V against 164 nS within 5 %, so a factor of 2 fails. ``sizing-dr3-1`` in ``tests/sizing.test``: the hand analysis's G and (gA + gB) / G against the ``quad`` bench within 5 %. Later the ``range`` bench at ss 0 C.
+     - ``quad-1.1`` and ``sizing-dr3-1`` built and passing; ``range`` open (``lsf:bench:range``). The hand analysis puts the top of the range at 141 Hz at ss 0 C with high capacitance.
    * - DR-4
      - At VC = 0 every quad has G = 0, the response is flat, and a search could read the sweep edge as a notch or lose its bisection bracket. A tuning loop could rest at VC = 0.
      - high
