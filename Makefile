@@ -5,7 +5,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF = signoff run signoff/notch.toml
 
-GENERATOR = layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_mosres.tcl
+GENERATOR = layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_mosres.tcl layout/lsf_guardring.tcl
 SEGMENTS = 13 9 1
 QUADS = $(foreach n,$(SEGMENTS),build/mag/lsf_quad_w0p42_l20_n$(n).mag)
 
@@ -20,7 +20,7 @@ corner_ff_70 = -process ff -temp 70 -res low -cap low
 DEVICEDATA = $(foreach corner,$(CORNERS),build/analysis/devicedata_$(corner).txt)
 INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt)
 
-.PHONY: all layout bench-quad devicedata sizing-build sizing integrator test tests signoff clean
+.PHONY: all layout check-layout bench-quad devicedata sizing-build sizing integrator test tests signoff clean
 
 all: layout bench-quad
 
@@ -64,10 +64,16 @@ build/analysis/integrator_%.txt: bench/integrator.sp bench/run.tcl layout/sizes.
 	tclsh bench/run.tcl $< build/analysis/integrator_$* $(corner_$*) -params "ccomp_ff=$(CCOMP_FF)" > $@.part
 	mv $@.part $@
 
+# Every cell that carries a guard ring or a dummy ring
+RINGED = $(foreach n,$(SEGMENTS),lsf_quad_w0p42_l20_n$(n))
+
+check-layout: layout
+	LSF_CHECK_CELLS="$(RINGED)" LSF_MAGDIR=build/mag $(MAGIC) check/check_layout.tcl < /dev/null
+
 tests: layout sizing-build
 	tclsh tests/all.tcl
 
-test: tests signoff
+test: tests check-layout signoff
 
 signoff: layout sizing-build
 	$(SIGNOFF)

@@ -18,14 +18,14 @@ vgd gd 0 0
 vgc gc 0 0.125
 
 * Quad conductance G
-xconductance inp inn outp outn gd gc well lsf_quad_w0p42_l20_n1
+xconductance inp inn outp outn gd gc well well 0 lsf_quad_w0p42_l20_n1
 vinp inp 0 {vcm+vd/2}
 vinn inn 0 {vcm-vd/2}
 voutp outp 0 {vcm}
 voutn outn 0 {vcm}
 
 * Quad self-admittance, outputs moved apart
-xself selfinp selfinn selfoutp selfoutn gd gc well lsf_quad_w0p42_l20_n1
+xself selfinp selfinn selfoutp selfoutn gd gc well well 0 lsf_quad_w0p42_l20_n1
 vselfinp selfinp 0 {vcm}
 vselfinn selfinn 0 {vcm}
 vselfoutp selfoutp 0 {vcm+delta}

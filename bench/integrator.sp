@@ -68,7 +68,7 @@ ccompn inn compsumn {ccomp_2t_ff * 1f}
 xcomp compsump compsumn compoutp compoutn cm fixture
 
 * Quad
-xquad inp inn quadsump quadsumn gd gc well lsf_quad_w0p42_l20_n13
+xquad inp inn quadsump quadsumn gd gc well well 0 lsf_quad_w0p42_l20_n13
 xquadfix quadsump quadsumn quadoutp quadoutn cm fixture
 
 * Quad, compensated
@@ -76,7 +76,7 @@ xquadfix quadsump quadsumn quadoutp quadoutn cm fixture
 * cross channel capacitance to gate and well at tt, 27 C and VC = 0.125 V.
 * The sizing's own pick in layout/sizes.tcl also trims the OTA terms, so it
 * is larger. Pass it with -params ccomp_ff=VALUE, negative for the cross kind.
-xquadcomp inp inn qcompsump qcompsumn gd gc well lsf_quad_w0p42_l20_n13
+xquadcomp inp inn qcompsump qcompsumn gd gc well well 0 lsf_quad_w0p42_l20_n13
 cqcompp inp qcompsump {ccomp_ff * 1f}
 cqcompn inn qcompsumn {ccomp_ff * 1f}
 xqcompfix qcompsump qcompsumn qcompoutp qcompoutn cm fixture

@@ -5,7 +5,7 @@
 
 .param vdd=1.2 vcm=0.9 vd=0.02 amplitude=0.14 fsig=10
 
-xdut inp inn outp outn gd gc well lsf_quad_w0p42_l20_n13
+xdut inp inn outp outn gd gc well well 0 lsf_quad_w0p42_l20_n13
 
 * Outputs held at VCM, as on a virtual ground
 vwell well 0 {vdd}

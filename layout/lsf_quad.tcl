@@ -1,6 +1,7 @@
 # Common-centroid quad of four equal lsf_mosres strips
 
 source [file join [file dirname [file normalize [info script]]] lsf_mosres.tcl]
+source [file join [file dirname [file normalize [info script]]] lsf_guardring.tcl]
 
 namespace eval lsf {
     # Strips from the bottom, with their A, B and G nets
@@ -35,10 +36,13 @@ proc lsf_quad {given folder} {
     set unit_width [dict get $unit width]
     set unit_height [dict get $unit height]
 
+    # Strips and rails sit inside the guard rings
+    set margin [lsf::guardring_width]
+
     # Rail pitch leaves a via landing and the metal2 spacing (met2.2) with margin
     set rail_width [expr {$via1_size + 2 * $via_enclosure}]
     set rail_pitch [lsf::grid_round [expr {$rail_width + 2 * $m2_space}]]
-    set strips_left [lsf::grid_round [expr {[llength $left_rails] * $rail_pitch + $rail_width / 2.0}]]
+    set strips_left [lsf::grid_round [expr {$margin + [llength $left_rails] * $rail_pitch + $rail_width / 2.0}]]
     set strips_right [expr {$strips_left + $unit_width}]
 
     set rail_x {}
@@ -60,7 +64,7 @@ proc lsf_quad {given folder} {
     set row 0
     set taps {}
     foreach {instance a_net b_net g_net} $strips {
-        set y [expr {$row * $unit_height}]
+        set y [expr {$margin + $row * $unit_height}]
         lsf::set_box $strips_left $y $strips_left $y
         getcell $unit_cell
         identify $instance
@@ -96,7 +100,12 @@ proc lsf_quad {given folder} {
         lsf::label_port $net $number metal2 {*}$rail
     }
 
+    # Guard rings around strips and rails, with VDD and VSS numbered after the rails
+    set core_right [expr {[dict get $rail_x W] + $half}]
+    set core_top [expr {$margin + 4 * $unit_height}]
+    set ring_numbers [list [expr {$number + 1}] [expr {$number + 2}]]
+    lassign [lsf::guardring $cell $margin $margin $core_right $core_top $ring_numbers] - - right top
+
     lsf::save_cell $cell $folder
-    return [dict create cell $cell width [lsf::grid_round [expr {[dict get $rail_x W] + $half}]] \
-        height [lsf::grid_round [expr {4 * $unit_height}]]]
+    return [dict create cell $cell width [lsf::grid_round $right] height [lsf::grid_round $top]]
 }
