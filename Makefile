@@ -8,6 +8,7 @@ SIGNOFF = signoff run signoff/notch.toml
 GENERATOR = layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_mosres.tcl layout/lsf_guardring.tcl
 SEGMENTS = 13 9 1
 QUADS = $(foreach n,$(SEGMENTS),build/mag/lsf_quad_w0p42_l20_n$(n).mag)
+CAPMIM = lsf_capmim_c6_u12_s28p7
 
 CORNERS = tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70
 corner_tt_27 = -process tt -temp 27
@@ -24,7 +25,7 @@ INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt
 
 all: layout bench-quad
 
-layout: $(QUADS)
+layout: $(QUADS) build/mag/$(CAPMIM).mag
 
 # The quad generator writes its resistor subcell too
 build/mag/lsf_quad_w0p42_l20_n%.mag build/mag/lsf_mosres_w0p42_l20_n%.mag: $(GENERATOR) layout/lsf_quad.tcl
@@ -32,6 +33,12 @@ build/mag/lsf_quad_w0p42_l20_n%.mag build/mag/lsf_mosres_w0p42_l20_n%.mag: $(GEN
 	LSF_GENERATOR=lsf_quad LSF_PARAMS="w 0.42 l 20 n $*" LSF_OUTDIR=build/mag \
 	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/lsf_quad_n$*.out 2>&1 \
 	    || { cat build/mag/lsf_quad_n$*.out; exit 1; }
+
+build/mag/$(CAPMIM).mag: layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_capmim.tcl
+	@mkdir -p build/mag
+	LSF_GENERATOR=lsf_capmim LSF_PARAMS="count 6 units 12 side 28.7" LSF_OUTDIR=build/mag \
+	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/lsf_capmim.out 2>&1 \
+	    || { cat build/mag/lsf_capmim.out; exit 1; }
 
 bench-quad:
 	@mkdir -p build/bench
@@ -65,7 +72,7 @@ build/analysis/integrator_%.txt: bench/integrator.sp bench/run.tcl layout/sizes.
 	mv $@.part $@
 
 # Every cell that carries a guard ring or a dummy ring
-RINGED = $(foreach n,$(SEGMENTS),lsf_quad_w0p42_l20_n$(n))
+RINGED = $(foreach n,$(SEGMENTS),lsf_quad_w0p42_l20_n$(n)) $(CAPMIM)
 
 check-layout: layout
 	LSF_CHECK_CELLS="$(RINGED)" LSF_MAGDIR=build/mag $(MAGIC) check/check_layout.tcl < /dev/null

@@ -1,0 +1,114 @@
+* capmim: capacitance, ratios and pair mismatch of the six-capacitor MIM array
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include ../netlist/lsf_capmim_c6_u12_s28p7.spice
+
+.param vdd=1.2
+
+xarray c1p_bot c1p_top c1n_bot c1n_top c2p_bot c2p_top c2n_bot c2n_top
++ cfp_bot cfp_top cfn_bot cfn_top vss lsf_capmim_c6_u12_s28p7
+
+* Every port on a 0 V source, one raised to 1 V AC at a time
+vc1p_bot c1p_bot 0 dc 0 ac 0
+vc1p_top c1p_top 0 dc 0 ac 0
+vc1n_bot c1n_bot 0 dc 0 ac 0
+vc1n_top c1n_top 0 dc 0 ac 0
+vc2p_bot c2p_bot 0 dc 0 ac 0
+vc2p_top c2p_top 0 dc 0 ac 0
+vc2n_bot c2n_bot 0 dc 0 ac 0
+vc2n_top c2n_top 0 dc 0 ac 0
+vcfp_bot cfp_bot 0 dc 0 ac 0
+vcfp_top cfp_top 0 dc 0 ac 0
+vcfn_bot cfn_bot 0 dc 0 ac 0
+vcfn_top cfn_top 0 dc 0 ac 0
+vvss vss 0 dc 0 ac 0
+
+.control
+let omega = 2 * pi * 1e3
+
+* Bottom plate driven, top plate current read
+alter vc1p_bot acmag = 1
+ac lin 1 1k 1k
+let c1p_pf = 1e12 * imag(i(vc1p_top)) / omega
+alter vc1p_bot acmag = 0
+
+alter vc1n_bot acmag = 1
+ac lin 1 1k 1k
+let c1n_pf = 1e12 * imag(i(vc1n_top)) / omega
+alter vc1n_bot acmag = 0
+
+alter vc2p_bot acmag = 1
+ac lin 1 1k 1k
+let c2p_pf = 1e12 * imag(i(vc2p_top)) / omega
+alter vc2p_bot acmag = 0
+
+alter vc2n_bot acmag = 1
+ac lin 1 1k 1k
+let c2n_pf = 1e12 * imag(i(vc2n_top)) / omega
+alter vc2n_bot acmag = 0
+
+alter vcfp_bot acmag = 1
+ac lin 1 1k 1k
+let cfp_pf = 1e12 * imag(i(vcfp_top)) / omega
+alter vcfp_bot acmag = 0
+
+alter vcfn_bot acmag = 1
+ac lin 1 1k 1k
+let cfn_pf = 1e12 * imag(i(vcfn_top)) / omega
+alter vcfn_bot acmag = 0
+
+* Top plate driven: what it sees besides its own capacitor, zero in the schematic
+alter vc1p_top acmag = 1
+ac lin 1 1k 1k
+let c1p_top_ff = 1e15 * (0 - imag(i(vc1p_top) + i(vc1p_bot))) / omega
+alter vc1p_top acmag = 0
+
+alter vc1n_top acmag = 1
+ac lin 1 1k 1k
+let c1n_top_ff = 1e15 * (0 - imag(i(vc1n_top) + i(vc1n_bot))) / omega
+alter vc1n_top acmag = 0
+
+alter vc2p_top acmag = 1
+ac lin 1 1k 1k
+let c2p_top_ff = 1e15 * (0 - imag(i(vc2p_top) + i(vc2p_bot))) / omega
+alter vc2p_top acmag = 0
+
+alter vc2n_top acmag = 1
+ac lin 1 1k 1k
+let c2n_top_ff = 1e15 * (0 - imag(i(vc2n_top) + i(vc2n_bot))) / omega
+alter vc2n_top acmag = 0
+
+alter vcfp_top acmag = 1
+ac lin 1 1k 1k
+let cfp_top_ff = 1e15 * (0 - imag(i(vcfp_top) + i(vcfp_bot))) / omega
+alter vcfp_top acmag = 0
+
+alter vcfn_top acmag = 1
+ac lin 1 1k 1k
+let cfn_top_ff = 1e15 * (0 - imag(i(vcfn_top) + i(vcfn_bot))) / omega
+
+* Figures gathered into the last plot
+let c1p_pf = ac1.c1p_pf
+let c1n_pf = ac2.c1n_pf
+let c2p_pf = ac3.c2p_pf
+let c2n_pf = ac4.c2n_pf
+let cfp_pf = ac5.cfp_pf
+let cfn_pf = ac6.cfn_pf
+let c1p_top_ff = ac7.c1p_top_ff
+let c1n_top_ff = ac8.c1n_top_ff
+let c2p_top_ff = ac9.c2p_top_ff
+let c2n_top_ff = ac10.c2n_top_ff
+let cfp_top_ff = ac11.cfp_top_ff
+
+* Ratios of pair sums and mismatch within each pair
+let c2_over_c1 = (c2p_pf + c2n_pf) / (c1p_pf + c1n_pf)
+let cf_over_c1 = (cfp_pf + cfn_pf) / (c1p_pf + c1n_pf)
+let c1_pair_pct = 200 * (c1p_pf - c1n_pf) / (c1p_pf + c1n_pf)
+let c2_pair_pct = 200 * (c2p_pf - c2n_pf) / (c2p_pf + c2n_pf)
+let cf_pair_pct = 200 * (cfp_pf - cfn_pf) / (cfp_pf + cfn_pf)
+
+print c1p_pf c1n_pf c2p_pf c2n_pf cfp_pf cfn_pf
+print c2_over_c1 cf_over_c1 c1_pair_pct c2_pair_pct cf_pair_pct
+print c1p_top_ff c1n_top_ff c2p_top_ff c2n_top_ff cfp_top_ff cfn_top_ff
+.endc
+
+.end

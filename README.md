@@ -31,6 +31,7 @@ On a fresh machine, from the top of the repository:
 | cell | contents | ports |
 | --- | --- | --- |
 | `lsf_mosres_wW_lL_nN` | N `pfet_01v8_lvt` segments of W by L um in series on one diffusion strip, in its own n-well | `A B G W` |
+| `lsf_capmim_cC_uU_sS` | C capacitors of U `cap_mim_m3_1` units of S um, common centroid, in a ring of dummy units | `<CAP>_BOT <CAP>_TOP` for each capacitor, `VSS` |
 | `lsf_quad_wW_lL_nN` | four equal `lsf_mosres` in a common-centroid stack, inside a p-tap ring on VSS and an n-well ring on VDD | `INP INN OUTP OUTN GD GC W VDD VSS` |
 
 The library builds the quads of 13, 9 and 1 segments of W = 0.42 um, L = 20 um. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. One generator run draws a cell of any size:
