@@ -45,7 +45,7 @@ First review
      - medium
      - The area budget is 200,000 um2, inside the 300,000 um2 limit.
      - The area row and an unbounded area goal for ``lsf_capmim``.
-     - open (``notch:spec:area``, ``lsf:cell:lsf_capmim``)
+     - Goal built: ``lsf_capmim_c6_u12_s28p7.area_um2`` is 121,877 um2, 1.6 % over its 120,000 um2 allotment (``signoff run signoff/notch.toml``, listed as ``lsf:budget:capmim_area``). The area row stays open until ``lsf_notch`` is drawn (``notch:spec:area``).
    * - DR-6
      - Model loading, long transients and six planted faults push CI past its 60 minutes on one core.
      - medium
@@ -78,3 +78,61 @@ Second review
      - The OTA's swing target at integrator A will be set from 1.44 times the signal plus the interference plus the amplified offset, with the largest interference amplitude stated in the design. A two-tone transient bench at every corner will check 100 Hz rejection and 10 Hz distortion together.
      - The ``two_tone`` bench and the interference study. The OTA and the biquad are not built yet, so nothing could be simulated for this case.
      - open (``lsf:bench:two_tone``, ``lsf:study:interference``)
+
+Review of the hand analysis
+---------------------------
+
+The hand analysis changed three things in the plan. The compensation capacitor sits in parallel with the direct pair of ``Gin``, from the same input phase, because a capacitor from the opposite phase adds to the distributed lag. The depth at the lock is 1 / sqrt(phi^2 + Qp^2 (phi + phi12)^2), because excess phase in ``G12`` also moves the zeros. The distributed capacitance counts the channel's capacitance to the well as well as to the gate. These changes were reviewed against the specification and the plan alone, with short biquad runs on the real quads and ideal amplifiers, which confirmed all three and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - R3-1
+     - With 46.9 fF the least depth is 49.0 dB at ss 0 C in the biquad run, not 49.4 dB at ff 70 C as the hand analysis gives. The ff figure rests on OTA terms that are not designed yet.
+     - low
+     - The capacitor will be one ``cap_mim_m3_1`` of about 4.69 x 4.69 um a side, so it follows the MIM corner, and its value stays provisional until the ``ota`` bench gives the OTA terms.
+     - The ``compensation`` bench at six corners against the hand analysis.
+     - open (``lsf:cell:compensation_cap``, ``lsf:bench:compensation``)
+   * - R3-2
+     - The plan still says that only the integrator A path limits the depth. At ss 0 C without the capacitor the lock gives 44.2 dB, the best VC at 100 Hz 45.9 dB, and the plan's formula 47.5 dB.
+     - medium
+     - The hand analysis uses the formula with ``G12``'s phase. The Verilog-A model will carry a phase term for ``G12``.
+     - The ``tune`` bench, depth at the lock and at the minimum, with the hand figure within 1 dB at ss 0 C.
+     - open (``lsf:bench:tune``, ``lsf:view:veriloga``)
+   * - R3-3
+     - The capacitance per area is taken at each corner, but tt 27 C is not a sign-off corner, and at ss 0 C the direct device gives only 5.44 + 1.54 fF/um2. A well biased below VDD through a high impedance would also change the residual.
+     - low
+     - The hand analysis already reads the capacitances per corner. The lag per corner will also be read from the ``quad`` bench, and any well bias below VDD will be decoupled.
+     - The ``quad`` bench with the hand figure within 10 %.
+     - open (``lsf:case:quad_lag``)
+   * - R3-4
+     - A capacitor wired from the opposite phase still gives 40.9 dB at ss 0 C, so every row passes, and LVS passes when the schematic and the generator carry the same mistake.
+     - medium
+     - The swapped capacitor will be planted as a fault in the generator and schematic alike. The ``compensation`` bench gets a figure: the lock depth at ss 0 C with the capacitor must exceed the depth without it by at least 3 dB (now 4.8 dB, swapped -3.3 dB).
+     - The ``compensation`` bench and its fault.
+     - open (``lsf:fault:swapped_compensation``, ``lsf:bench:compensation``)
+   * - R3-5
+     - The capacitor moves the ss 0 C lock from 0.1688 to 0.1684 V. At the uncompensated lock voltage the compensated filter shows 46.2 dB instead of 49.0 dB.
+     - low
+     - The ``compensation`` bench tunes each configuration for itself.
+     - The ``compensation`` bench.
+     - open (``lsf:bench:compensation``)
+   * - R3-6
+     - The 0.2 degree allotment at integrator A assumes that ``G12`` has no excess phase. With both quads bare and equal, 40 dB allows only 0.34 degrees, and ss 0 C without the capacitor gives 44.6 dB against the 47.4 dB that the allotment meant to keep.
+     - medium
+     - The budget will be stated as sqrt(phi^2 + Qp^2 (phi + phi12)^2) of at most 4.2 mrad (47.4 dB), with 10 mrad for 40 dB, and phi and phi12 listed per corner.
+     - The hand analysis and the ``tune`` bench at six corners.
+     - open (``lsf:study:phase_budget_g12``)
+   * - R3-7
+     - 46.9 fF is about a 39th of an array unit, so it cannot be a unit of the array or sit in its dummy ring. Each femtofarad of unbalanced coupling moves phi by 0.003 degrees.
+     - low
+     - Both capacitors will be placed beside ``Gin`` with the bottom plate on the input, and the two input phases routed symmetrically past both virtual grounds.
+     - The extracted ``tune`` and ``compensation`` benches.
+     - open (``lsf:cell:compensation_cap``)

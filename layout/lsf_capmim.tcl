@@ -1,19 +1,6 @@
 # Common-centroid array of cap_mim_m3_1 units with a dummy ring
 
 namespace eval lsf {
-    # MIM capacitor
-    variable capm_width_min 1.0        ;# capm.1
-    variable capm_m3_enclosure 0.14    ;# capm.3
-    variable capm_side_max 30.0        ;# wmax and lmax of sky130::sky130_fd_pr__cap_mim_m3_1_draw
-
-    # The contact is inset as Magic's own generator draws it, more than capm.4 needs
-    variable capm_contact_inset 0.2    ;# capm.4 - via3.4 is 0.08
-    variable capm_m4_enclosure 0.005   ;# met4.3 - via3.4
-
-    # Via2 and via3 as Magic draws them
-    variable via2_size 0.28            ;# via2.1a + 2 * via2.4
-    variable via3_size 0.32            ;# via3.1 + 2 * via3.4
-
     # Array layout in um, each value with margin over the rules it meets.
     # Magic's full rules keep unrelated metal3 1.34 um from a capm (capm.11), the kit deck 0.5 um.
     variable capm_column_gap 1.6       ;# capm.11 + capm.3, so plates are capm.2b (1.2) apart

@@ -40,6 +40,24 @@ namespace eval lsf {
     variable via1_metal_enclosure 0.03 ;# via.5a - via.4a, met2.5 - met2.4
     variable m2_space 0.14             ;# met2.2
 
+    # Guard rings
+    variable ring_tap_nwell_space 0.13 ;# difftap.11
+    variable ring_nwell_space 1.27     ;# nwell.2a
+    variable ring_nwell_width 0.84     ;# nwell.1
+
+    # MIM capacitor
+    variable capm_width_min 1.0        ;# capm.1
+    variable capm_m3_enclosure 0.14    ;# capm.3
+    variable capm_side_max 30.0        ;# wmax and lmax of sky130::sky130_fd_pr__cap_mim_m3_1_draw
+
+    # The contact is inset as Magic's own generator draws it, more than capm.4 needs
+    variable capm_contact_inset 0.2    ;# capm.4 - via3.4 is 0.08
+    variable capm_m4_enclosure 0.005   ;# met4.3 - via3.4
+
+    # Via2 and via3 as Magic draws them
+    variable via2_size 0.28            ;# via2.1a + 2 * via2.4
+    variable via3_size 0.32            ;# via3.1 + 2 * via3.4
+
     # Model bins of pfet_01v8_lvt
     variable lvt_width_min 0.42        ;# diff/tap.2, narrowest bin
     variable lvt_length_max 20.0       ;# longest bin

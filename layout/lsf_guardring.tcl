@@ -1,11 +1,5 @@
 # P-tap ring on VSS inside an n-well ring on VDD
 
-namespace eval lsf {
-    variable ring_tap_nwell_space 0.13     ;# difftap.11
-    variable ring_nwell_space 1.27         ;# nwell.2a
-    variable ring_nwell_width 0.84         ;# nwell.1
-}
-
 # Tap bar: a contact row enclosed on every side as an isolated tap (licon.7)
 proc lsf::ring_tap_width {} {
     return [lsf::grid_round [expr {$lsf::licon_size + 2 * $lsf::tap_contact_enclosure}]]

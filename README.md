@@ -24,7 +24,7 @@ On a fresh machine, from the top of the repository:
     make        # builds every layout under build/mag and runs the quad bench at tt, 27 C
     make test   # runs the tests, then signoff run signoff/notch.toml
 
-`make layout`, `make bench-quad`, `make tests` and `make signoff` run the parts alone. `make clean` removes `build/`.
+`make layout`, `make check-layout` (guard rings and dummy rings), `make bench-quad`, `make sizing` (the hand analysis, which rewrites `doc/sizing.md` and `layout/sizes.tcl`), `make tests` and `make signoff` run the parts alone. `make clean` removes `build/`.
 
 ## Cells
 
@@ -34,7 +34,7 @@ On a fresh machine, from the top of the repository:
 | `lsf_capmim_cC_uU_sS` | C capacitors of U `cap_mim_m3_1` units of S um, common centroid, in a ring of dummy units | `<CAP>_BOT <CAP>_TOP` for each capacitor, `VSS` |
 | `lsf_quad_wW_lL_nN` | four equal `lsf_mosres` in a common-centroid stack, inside a p-tap ring on VSS and an n-well ring on VDD | `INP INN OUTP OUTN GD GC W VDD VSS` |
 
-The library builds the quads of 13, 9 and 1 segments of W = 0.42 um, L = 20 um. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. One generator run draws a cell of any size:
+The library builds the quads of 13, 9 and 1 segments of W = 0.42 um, L = 20 um, and the six-capacitor array `lsf_capmim_c6_u12_s28p7` of 12 units of 28.7 um a capacitor. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. One generator run draws a cell of any size:
 
     LSF_GENERATOR=lsf_quad LSF_PARAMS="w 0.42 l 20 n 13" LSF_OUTDIR=build/mag \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/make_cell.tcl
@@ -47,4 +47,4 @@ A bench runs outside signoff at any corner:
 
     tclsh bench/run.tcl bench/quad.sp build/bench/quad_ss_0 -process ss -temp 0 -res high -cap high
 
-The design is described in `doc/`, and the design review's findings with the state of their tests are in `doc/design_review.rst`.
+The design is described in `doc/`: the quad (`doc/quad.md`), the hand sizing (`doc/sizing.md`, generated), the capacitor array and guard rings (`doc/capmim.md`) and the OTA requirements (`doc/ota.md`). The design review's findings with the state of their tests are in `doc/design_review.rst`.
