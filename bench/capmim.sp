@@ -29,31 +29,47 @@ let omega = 2 * pi * 1e3
 alter vc1p_bot acmag = 1
 ac lin 1 1k 1k
 let c1p_pf = 1e12 * imag(i(vc1p_top)) / omega
+let k_c2p = 1e15 * abs(imag(i(vc2p_top))) / omega
+let k_c2n = 1e15 * abs(imag(i(vc2n_top))) / omega
+let k_cfp = 1e15 * abs(imag(i(vcfp_top))) / omega
+let k_cfn = 1e15 * abs(imag(i(vcfn_top))) / omega
 alter vc1p_bot acmag = 0
 
 alter vc1n_bot acmag = 1
 ac lin 1 1k 1k
 let c1n_pf = 1e12 * imag(i(vc1n_top)) / omega
+let k_c2p = 1e15 * abs(imag(i(vc2p_top))) / omega
+let k_c2n = 1e15 * abs(imag(i(vc2n_top))) / omega
+let k_cfp = 1e15 * abs(imag(i(vcfp_top))) / omega
+let k_cfn = 1e15 * abs(imag(i(vcfn_top))) / omega
 alter vc1n_bot acmag = 0
 
 alter vc2p_bot acmag = 1
 ac lin 1 1k 1k
 let c2p_pf = 1e12 * imag(i(vc2p_top)) / omega
+let k_c1p = 1e15 * abs(imag(i(vc1p_top))) / omega
+let k_c1n = 1e15 * abs(imag(i(vc1n_top))) / omega
 alter vc2p_bot acmag = 0
 
 alter vc2n_bot acmag = 1
 ac lin 1 1k 1k
 let c2n_pf = 1e12 * imag(i(vc2n_top)) / omega
+let k_c1p = 1e15 * abs(imag(i(vc1p_top))) / omega
+let k_c1n = 1e15 * abs(imag(i(vc1n_top))) / omega
 alter vc2n_bot acmag = 0
 
 alter vcfp_bot acmag = 1
 ac lin 1 1k 1k
 let cfp_pf = 1e12 * imag(i(vcfp_top)) / omega
+let k_c1p = 1e15 * abs(imag(i(vc1p_top))) / omega
+let k_c1n = 1e15 * abs(imag(i(vc1n_top))) / omega
 alter vcfp_bot acmag = 0
 
 alter vcfn_bot acmag = 1
 ac lin 1 1k 1k
 let cfn_pf = 1e12 * imag(i(vcfn_top)) / omega
+let k_c1p = 1e15 * abs(imag(i(vc1p_top))) / omega
+let k_c1n = 1e15 * abs(imag(i(vc1n_top))) / omega
 alter vcfn_bot acmag = 0
 
 * Top plate driven: what it sees besides its own capacitor, zero in the schematic
@@ -109,6 +125,16 @@ let cf_pair_pct = 200 * (cfp_pf - cfn_pf) / (cfp_pf + cfn_pf)
 print c1p_pf c1n_pf c2p_pf c2n_pf cfp_pf cfn_pf
 print c2_over_c1 cf_over_c1 c1_pair_pct c2_pair_pct cf_pair_pct
 print c1p_top_ff c1n_top_ff c2p_top_ff c2n_top_ff cfp_top_ff cfn_top_ff
+
+* Largest coupling from a driven node to a virtual ground other than its own capacitor's.
+* It acts in parallel with G12, G21 or Gin and adds phase there.
+compose aout_vgb values $&ac1.k_c2p $&ac1.k_c2n $&ac1.k_cfp $&ac1.k_cfn $&ac2.k_c2p $&ac2.k_c2n $&ac2.k_cfp $&ac2.k_cfn
+compose out_vga values $&ac3.k_c1p $&ac3.k_c1n $&ac4.k_c1p $&ac4.k_c1n
+compose in_vga values $&ac5.k_c1p $&ac5.k_c1n $&ac6.k_c1p $&ac6.k_c1n
+let cpl_aout_vgb_ff = vecmax(aout_vgb)
+let cpl_out_vga_ff = vecmax(out_vga)
+let cpl_in_vga_ff = vecmax(in_vga)
+print cpl_aout_vgb_ff cpl_out_vga_ff cpl_in_vga_ff
 .endc
 
 .end

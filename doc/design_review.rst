@@ -136,3 +136,61 @@ The hand analysis changed three things in the plan. The compensation capacitor s
      - Both capacitors will be placed beside ``Gin`` with the bottom plate on the input, and the two input phases routed symmetrically past both virtual grounds.
      - The extracted ``tune`` and ``compensation`` benches.
      - open (``lsf:cell:compensation_cap``)
+
+Review of the capacitor array and guard rings
+---------------------------------------------
+
+The layout work changed the capacitor array to 12 units of 28.7 um a capacitor, in row pairs about the centre with P and N interleaved, and put a p-tap ring on VSS and an n-well ring on VDD around every quad, with the quad's own well kept on ``W``. The review against the specification and the plan found both changes right: the unit count keeps every ratio an integer ratio, every centroid sits on the array centre, and the top of the tuning range keeps its 13 % margin. It raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - R4-1
+     - Coupling in the routing channels from integrator A's outputs to integrator B's virtual grounds acts in parallel with ``G12`` and moves the zeros. About 110 fF would cost 0.32 degrees and hold the depth near 42 dB.
+     - high if present
+     - The extracted array was read port by port: the largest such couplings are 4.6 fF (A outputs to B's virtual grounds), 5.1 fF (outputs to A's) and 1.3 fF (inputs to A's), so no change is needed. The ``capmim`` bench now prints them, with rows of 17 fF each (about 0.05 degrees).
+     - Rows ``capmim_cpl_aout_vgb``, ``capmim_cpl_out_vga`` and ``capmim_cpl_in_vga`` on the extracted array at six corners.
+     - built, met (4.6, 5.1 and 1.3 fF at tt 0 C, ``signoff sim signoff/notch.toml capmim --corner tt_0``)
+   * - R4-2
+     - The top-plate contact strip leaves about 0.12 pF a capacitor of extracted metal4-over-metal3 coupling that the top plate shields in silicon.
+     - low
+     - None. It is equal on every capacitor, so ratios and pair matching stay exact, and it reads 0.6 % high.
+     - ``capmim-4.1`` in ``tests/capmim.test`` (extracted against the hand value within 5 %) and the ratio rows.
+     - built, met
+   * - R4-3
+     - If the p-tap ring sat 0.27 um from the quad's own p+ strips rather than from its well, it would lie 0.09 um from the well and break the tap-to-well spacing.
+     - medium if present
+     - None needed: the ring is placed around the whole quad, well included, and both DRC decks pass every quad.
+     - ``signoff run signoff/notch.toml``, drc.
+     - met
+   * - R4-4
+     - A quad well merged into the VDD ring well passes DRC, because touching wells are legal, and passes LVS of the biquad, where ``W`` meets ``VDD``.
+     - low
+     - LVS of each quad alone, with ``W`` and ``VDD`` as separate ports, must catch it. That is not planted yet.
+     - A planted merged well that must fail the quad's LVS.
+     - open (``lsf:fault:merged_ring_well``)
+   * - R4-5
+     - The layout checker and the ring faults must follow the new 8 x 14 array and the rings drawn by each quad.
+     - low
+     - The array declares its rows, columns and pitch as cell properties, and the checker reads them.
+     - ``tests/checker.test`` and the faults ``no_guard_ring``, ``ptap_ring_gap`` and ``no_dummy_ring``.
+     - built, passing
+   * - R4-6
+     - The array is 1.6 % over its 120,000 um2 allotment. The quads are well under theirs, so the biquad stays near 193,000 against 200,000.
+     - low
+     - Listed until the biquad floorplan settles the total.
+     - The area row of ``lsf_notch``.
+     - open (``lsf:budget:capmim_area``, ``notch:spec:area``)
+   * - R4-7
+     - The second notch of the next release must keep even unit counts.
+     - low
+     - None needed: for example ``Gin`` and ``G21`` at 17 segments, ``G12`` at 13 and 10-unit capacitors give 104.9 Hz with the symmetry kept.
+     - The band-reject pair of the next release.
+     - open (``lsf:next:band_reject_pair``)
