@@ -6,9 +6,12 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF = signoff run signoff/notch.toml
 
 GENERATOR = layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_mosres.tcl layout/lsf_guardring.tcl
-SEGMENTS = 13 9 1
+# Segment counts chosen by the hand analysis, and one segment for characterisation
+SIZED = $(shell echo 'set sizes [source layout/sizes.tcl]; puts [lsort -unique [lmap position {Gin G12 G21 GQ} {dict get $$sizes $$position n}]]' | tclsh)
+SEGMENTS = $(SIZED) 1
 QUADS = $(foreach n,$(SEGMENTS),build/mag/lsf_quad_w0p42_l20_n$(n).mag)
 CAPMIM = lsf_capmim_c6_u12_s28p7
+RING = lsf_guardring_w10_h10
 
 CORNERS = tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70
 corner_tt_27 = -process tt -temp 27
@@ -25,7 +28,7 @@ INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt
 
 all: layout bench-quad
 
-layout: $(QUADS) build/mag/$(CAPMIM).mag
+layout: $(QUADS) build/mag/$(CAPMIM).mag build/mag/$(RING).mag
 
 # The quad generator writes its resistor subcell too
 build/mag/lsf_quad_w0p42_l20_n%.mag build/mag/lsf_mosres_w0p42_l20_n%.mag: $(GENERATOR) layout/lsf_quad.tcl
@@ -39,6 +42,12 @@ build/mag/$(CAPMIM).mag: layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_c
 	LSF_GENERATOR=lsf_capmim LSF_PARAMS="count 6 units 12 side 28.7" LSF_OUTDIR=build/mag \
 	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/lsf_capmim.out 2>&1 \
 	    || { cat build/mag/lsf_capmim.out; exit 1; }
+
+build/mag/$(RING).mag: layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_guardring.tcl
+	@mkdir -p build/mag
+	LSF_GENERATOR=lsf_guardring LSF_PARAMS="width 10 height 10" LSF_OUTDIR=build/mag \
+	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/lsf_guardring.out 2>&1 \
+	    || { cat build/mag/lsf_guardring.out; exit 1; }
 
 bench-quad:
 	@mkdir -p build/bench

@@ -34,7 +34,7 @@ On a fresh machine, from the top of the repository:
 | `lsf_capmim_cC_uU_sS` | C capacitors of U `cap_mim_m3_1` units of S um, common centroid, in a ring of dummy units | `<CAP>_BOT <CAP>_TOP` for each capacitor, `VSS` |
 | `lsf_quad_wW_lL_nN` | four equal `lsf_mosres` in a common-centroid stack, inside a p-tap ring on VSS and an n-well ring on VDD | `INP INN OUTP OUTN GD GC W VDD VSS` |
 
-The library builds the quads of 13, 9 and 1 segments of W = 0.42 um, L = 20 um, and the six-capacitor array `lsf_capmim_c6_u12_s28p7` of 12 units of 28.7 um a capacitor. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. One generator run draws a cell of any size:
+The library builds the quads of 13, 9 and 1 segments of W = 0.42 um, L = 20 um, and the six-capacitor array `lsf_capmim_c6_u12_s28p7` of 12 units of 28.7 um a capacitor. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. `make layout` takes the quads' segment counts from `layout/sizes.tcl`, which the hand analysis writes, and `tests/sizes.test` checks that every chosen quad has its netlist and is signed off. One generator run draws a cell of any size:
 
     LSF_GENERATOR=lsf_quad LSF_PARAMS="w 0.42 l 20 n 13" LSF_OUTDIR=build/mag \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/make_cell.tcl
