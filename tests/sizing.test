@@ -430,4 +430,11 @@ test sizing-comp-2 {the bench runner refuses a parameter the deck lacks, a garbl
         [regexp {unknown option -param } [error_of {bench_values $deck $folder -param ccomp_ff=46.9}]]
 } {1 1 1}
 
+test sizing-range-1 {the top of the range at ss, 0 C from the hand analysis against the quad bench's largest G within 3 %} {
+    set values [sizing::read_device_data [file join $root build analysis devicedata_ss_0.txt]]
+    set script [expr {[sizing::table_max [sizing::vc_table $values g_seg_ns]] / 13.0}]
+    set bench [bench_values [file join $root bench quad.sp] [file join $scratch sizing_quad_ss_0] -process ss -temp 0 -res high -cap high]
+    list [within $script [dict get $bench g_max_ns] 0.03] [within [expr {$script / 2}] [dict get $bench g_max_ns] 0.03]
+} {1 0}
+
 cleanupTests
