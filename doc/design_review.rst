@@ -173,9 +173,9 @@ The layout work changed the capacitor array to 12 units of 28.7 um a capacitor, 
    * - R4-4
      - A quad well merged into the VDD ring well passes DRC, because touching wells are legal, and passes LVS of the biquad, where ``W`` meets ``VDD``.
      - low
-     - LVS of each quad alone, with ``W`` and ``VDD`` as separate ports, must catch it. That is not planted yet.
-     - A planted merged well that must fail the quad's LVS.
-     - open (``lsf:fault:merged_ring_well``)
+     - LVS of each quad alone, with ``W`` and ``VDD`` as separate ports, must catch it. A 1 um bridge of n-well across the ring gap is planted, and it stays DRC-clean.
+     - The ``merged_ring_well`` fault: LVS of every quad fails with W and VDD shorted, and the layout checker fails too.
+     - built, caught (``signoff run signoff/notch.toml --only faults``)
    * - R4-5
      - The layout checker and the ring faults must follow the new 8 x 14 array and the rings drawn by each quad.
      - low

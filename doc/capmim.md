@@ -53,4 +53,4 @@ The biquad's four quads take 11,046 um2 against their allotment of 20,000 um2.
 
 `make check-layout` runs `check/check_layout.tcl` in Magic on every cell that carries a guard ring or a dummy ring. For a quad it finds the core from the devices and the wiring up to metal1 that touches them, and checks that the p-tap ring and the n-well ring each close around it. For the array it checks that every position of the declared array holds a MIM unit on the declared pitch, the ring included. Any failure prints one line naming the cell and the ring, for example `error: lsf_quad_w0p42_l20_n13: p-tap guard ring is not closed`, and the run fails. A missing or unreadable layout or a missing property fails too.
 
-Three planted faults guard the rings: the guard rings left out of the quad, a 1 um gap in the p-tap ring, and the dummy ring left out of the array. DRC and LVS pass the gap and the missing dummy ring, because the open ring is still one piece of `VSS` and the shorted dummies drop out of LVS, so the checker alone catches them (`signoff run signoff/notch.toml --only faults`).
+Four planted faults guard the rings: the guard rings left out of the quad, a 1 um gap in the p-tap ring, the quad's well merged into the n-well ring (caught by the quad's LVS, which sees W and VDD shorted), and the dummy ring left out of the array. DRC and LVS pass the gap and the missing dummy ring, because the open ring is still one piece of `VSS` and the shorted dummies drop out of LVS, so the checker alone catches them (`signoff run signoff/notch.toml --only faults`).
