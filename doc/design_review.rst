@@ -45,7 +45,7 @@ First review
      - medium
      - The area budget is 200,000 um2, inside the 300,000 um2 limit.
      - The area row and an unbounded area goal for ``lsf_capmim``.
-     - Goal built: ``lsf_capmim_c6_u12_s28p7.area_um2`` is 121,877 um2, 1.6 % over its 120,000 um2 allotment (``signoff run signoff/notch.toml``, listed as ``lsf:budget:capmim_area``). The area row stays open until ``lsf_notch`` is drawn (``notch:spec:area``).
+     - Goal built: ``lsf_capmim_c6_u12_s28p7.area_um2`` is 117,802 um2, 1.8 % under its 120,000 um2 allotment (``signoff run signoff/notch.toml``). The area row stays open until ``lsf_notch`` is drawn (``notch:spec:area``).
    * - DR-6
      - Model loading, long transients and six planted faults push CI past its 60 minutes on one core.
      - medium
@@ -155,9 +155,9 @@ The layout work changed the capacitor array to 12 units of 28.7 um a capacitor, 
    * - R4-1
      - Coupling in the routing channels from integrator A's outputs to integrator B's virtual grounds acts in parallel with ``G12`` and moves the zeros. About 110 fF would cost 0.32 degrees and hold the depth near 42 dB.
      - high if present
-     - The extracted array was read port by port: the largest such couplings are 4.6 fF (A outputs to B's virtual grounds), 5.1 fF (outputs to A's) and 1.3 fF (inputs to A's), so no change is needed. The ``capmim`` bench now prints them, with rows of 17 fF each (about 0.05 degrees).
+     - The extracted array was read port by port: the largest such couplings are 5.7 fF (A outputs to B's virtual grounds), 6.2 fF (outputs to A's) and 1.5 fF (inputs to A's), so no change is needed. The ``capmim`` bench now prints them, with rows of 17 fF each (about 0.05 degrees).
      - Rows ``capmim_cpl_aout_vgb``, ``capmim_cpl_out_vga`` and ``capmim_cpl_in_vga`` on the extracted array at six corners.
-     - built, met (4.6, 5.1 and 1.3 fF at tt 0 C, ``signoff sim signoff/notch.toml capmim --corner tt_0``)
+     - built, met (5.7, 6.2 and 1.5 fF at tt 0 C, ``signoff sim signoff/notch.toml capmim --corner tt_0``)
    * - R4-2
      - The top-plate contact strip leaves about 0.12 pF a capacitor of extracted metal4-over-metal3 coupling that the top plate shields in silicon.
      - low
@@ -183,11 +183,11 @@ The layout work changed the capacitor array to 12 units of 28.7 um a capacitor, 
      - ``tests/checker.test`` and the faults ``no_guard_ring``, ``ptap_ring_gap`` and ``no_dummy_ring``.
      - built, passing
    * - R4-6
-     - The array is 1.6 % over its 120,000 um2 allotment. The quads are well under theirs, so the biquad stays near 193,000 against 200,000.
+     - The array was 1.6 % over its 120,000 um2 allotment, at 121,877 um2.
      - low
-     - Listed until the biquad floorplan settles the total.
-     - The area row of ``lsf_notch``.
-     - open (``lsf:budget:capmim_area``, ``notch:spec:area``)
+     - The routing channels between rows were narrowed from 5.5 to 4.4 um, within their metal rules, which brings the array to 117,802 um2.
+     - The area goal of ``lsf_capmim``, and the area row of ``lsf_notch``.
+     - met for the array; the area row open (``notch:spec:area``)
    * - R4-7
      - The second notch of the next release must keep even unit counts.
      - low

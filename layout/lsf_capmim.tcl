@@ -4,14 +4,14 @@ namespace eval lsf {
     # Array layout in um, each value with margin over the rules it meets.
     # Magic's full rules keep unrelated metal3 1.34 um from a capm (capm.11), the kit deck 0.5 um.
     variable capm_column_gap 1.6       ;# capm.11 + capm.3, so plates are capm.2b (1.2) apart
-    variable capm_clearance 1.5        ;# capm.11
-    variable capm_m4_bus_offset 0.6    ;# met4.2 from the contact strips of the row
+    variable capm_clearance 1.4        ;# capm.11
+    variable capm_m4_bus_offset 0.5    ;# met4.2 from the contact strips of the row
     variable capm_m4_bus_width 0.8
-    variable capm_m3_bus_width 1.0
-    variable capm_bus_gap 0.5          ;# met3.2
+    variable capm_m3_bus_width 0.6
+    variable capm_bus_gap 0.4          ;# met3.2
     variable capm_tab_width 2.0        ;# also the top contact strip
     variable capm_rail_width 1.0
-    variable capm_rail_gap 0.6         ;# met2.2
+    variable capm_rail_gap 0.4         ;# met2.2
     variable capm_tie_via3 0.6         ;# capm.5, from the capm edge to the tie's via3
     variable capm_tie_rail 1.4         ;# from the capm edge to the VSS rail
 }

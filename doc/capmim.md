@@ -4,9 +4,9 @@
 
 `lsf_capmim_c6_u12_s28p7` holds the biquad's six 20 pF capacitors (C1, C2 and Cf, each a P/N pair) as one array of identical `cap_mim_m3_1` units of 28.7 by 28.7 um. Each capacitor takes 12 units, because an even unit count lets every capacitor share the array's centre exactly. The plan's 11 units of 30 um cannot, since an odd count has no point-symmetric placement in an array without a centre cell. At 2.0 fF/um2 and 0.151 fF/um a unit is 1.665 pF, so a capacitor is 19.98 pF.
 
-The core is 6 rows by 12 columns inside a complete ring of 40 dummy units, 8 by 14 positions in all, at a pitch of 30.3 um across and 34.2 um up. Rows pair up about the centre: C1 in rows 1 and 6, C2 in rows 2 and 5 and Cf in rows 3 and 4, counted from the bottom with the ring as row 0. P and N alternate along a row, and the second row of each pair is the first one point-reflected. A linear gradient in either direction then moves every capacitor alike.
+The core is 6 rows by 12 columns inside a complete ring of 40 dummy units, 8 by 14 positions in all, at a pitch of 30.3 um across and 33.1 um up. Rows pair up about the centre: C1 in rows 1 and 6, C2 in rows 2 and 5 and Cf in rows 3 and 4, counted from the bottom with the ring as row 0. P and N alternate along a row, and the second row of each pair is the first one point-reflected. A linear gradient in either direction then moves every capacitor alike.
 
-Every bottom plate (metal3) connects to the driven side and every top plate (metal4 through the MIM contact) to the summing side, so the bottom-plate parasitic loads an OTA output and not a virtual ground. Each row's plates join metal3 and metal4 buses in the 5.5 um channels between rows, and the buses run east to metal2 rails that carry the ports. Both plates of every dummy are tied to `VSS`. The top-plate contact is a 2 um strip down the middle of each unit rather than full coverage, because Magic counts the metal4 over the metal3 plate inside a unit as coupling that the top plate shields in silicon. With the strip the extraction adds about 0.12 pF a capacitor instead of 0.85 pF.
+Every bottom plate (metal3) connects to the driven side and every top plate (metal4 through the MIM contact) to the summing side, so the bottom-plate parasitic loads an OTA output and not a virtual ground. Each row's plates join metal3 and metal4 buses in the 4.4 um channels between rows, and the buses run east to metal2 rails that carry the ports. Both plates of every dummy are tied to `VSS`. The top-plate contact is a 2 um strip down the middle of each unit rather than full coverage, because Magic counts the metal4 over the metal3 plate inside a unit as coupling that the top plate shields in silicon. With the strip the extraction adds about 0.12 pF a capacitor instead of 0.85 pF.
 
 | port | connects |
 | --- | --- |
@@ -20,7 +20,7 @@ Every bottom plate (metal3) connects to the driven side and every top plate (met
 
 The generator takes the capacitor count (even), the units per capacitor (even) and the unit side (1 to 30 um on the 5 nm grid) as parameters. It writes the cell properties `lsf_array_rows`, `lsf_array_columns`, `lsf_unit_pitch_x` and `lsf_unit_pitch_y`, which the layout checker reads.
 
-The array is 446.6 by 272.9 um, 121,877 um2, which is 1.6 % over its allotment of 120,000 um2 (`signoff run signoff/notch.toml`, goal `lsf_capmim_c6_u12_s28p7.area_um2`).
+The array is 444.2 by 265.2 um, 117,802 um2, which is 1.8 % under its allotment of 120,000 um2 (`signoff run signoff/notch.toml`, goal `lsf_capmim_c6_u12_s28p7.area_um2`).
 
 ### Bench
 
@@ -33,9 +33,9 @@ The array is 446.6 by 272.9 um, 121,877 um2, which is 1.6 % over its allotment o
 | schematic, ff 0 C, `-process ff -temp 0 -res low -cap low` | 17.662 |
 | schematic, tt, `-res high -cap low` | 17.662 |
 | schematic, tt, `-res low -cap high` | 22.420 |
-| extracted, tt, `signoff sim signoff/notch.toml capmim --corner tt_0` | 20.097 |
+| extracted, tt, `signoff sim signoff/notch.toml capmim --corner tt_0` | 20.099 |
 
-On the extracted array every ratio is 1 and every pair mismatch is under 0.0011 % at all six corners (`signoff run signoff/notch.toml`). The top plates see 108 to 144 fF of other capacitance, and Cf's pair differs most (107.8 against 134.6 fF, 0.13 % of 20 pF).
+On the extracted array every ratio is 1 and every pair mismatch is under 0.0013 % at all six corners (`signoff run signoff/notch.toml`). The top plates see 103.8 to 148.3 fF of other capacitance, and Cf's pair differs most (103.8 against 138.5 fF, 0.17 % of 20 pF).
 
 ## Guard rings
 
