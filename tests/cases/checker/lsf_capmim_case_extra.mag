@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798002652
+timestamp 1798006604
 << checkpaint >>
 rect -680 -680 2980 2780
 << metal3 >>
@@ -130,6 +130,7 @@ rect 2100 100 2200 200
 string lsf_array_columns 5
 string lsf_array_rows 3
 string lsf_case complete 4 x 5 array of MIM units declared with 3 rows
+string lsf_generator written by tests/cases/checker/make_cases.tcl
 string lsf_unit_pitch_x 5
 string lsf_unit_pitch_y 6
 << end >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798002652
+timestamp 1798006604
 << checkpaint >>
 rect -180 -80 2480 2180
 << metal3 >>
@@ -46,6 +46,7 @@ rect 1600 700 1700 800
 string lsf_array_columns 5
 string lsf_array_rows 4
 string lsf_case 2 x 3 core of MIM units declared as a 4 x 5 array, with no dummy ring
+string lsf_generator written by tests/cases/checker/make_cases.tcl
 string lsf_unit_pitch_x 5
 string lsf_unit_pitch_y 6
 << end >>

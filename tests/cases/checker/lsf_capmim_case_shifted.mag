@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798002652
+timestamp 1798006604
 << checkpaint >>
 rect -1360 -1360 5960 5560
 << metal3 >>
@@ -131,6 +131,7 @@ rect 4200 200 4400 400
 string lsf_array_columns 5
 string lsf_array_rows 4
 string lsf_case 4 x 5 array of MIM units with the unit at row 1, column 0 moved 0.005 um off its pitch
+string lsf_generator written by tests/cases/checker/make_cases.tcl
 string lsf_unit_pitch_x 5
 string lsf_unit_pitch_y 6
 << end >>

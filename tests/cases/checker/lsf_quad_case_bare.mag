@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798002652
+timestamp 1798006604
 << checkpaint >>
 rect -630 -630 1030 930
 << nwell >>
@@ -15,4 +15,5 @@ rect 180 200 220 250
 rect 180 50 220 100
 << properties >>
 string lsf_case one pfet and no guard ring
+string lsf_generator written by tests/cases/checker/make_cases.tcl
 << end >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798002652
+timestamp 1798006604
 << checkpaint >>
 rect -930 -930 1330 1230
 << nwell >>
@@ -29,4 +29,5 @@ rect 180 200 220 250
 rect 180 50 220 100
 << properties >>
 string lsf_case garbled copy of lsf_quad_case_clean, with a broken pdiff line
+string lsf_generator written by tests/cases/checker/make_cases.tcl
 << end >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798002652
+timestamp 1798006604
 << checkpaint >>
 rect -930 -930 1330 1230
 << nwell >>
@@ -19,9 +19,10 @@ rect -280 -240 -240 540
 rect 640 -240 680 540
 rect -280 -280 680 -240
 use lsf_case_device  lsf_case_device_0
-timestamp 1798002652
+timestamp 1798006604
 transform 1 0 0 0 1 0
 box 0 0 400 300
 << properties >>
 string lsf_case closed guard rings around a subcell whose layout is missing
+string lsf_generator written by tests/cases/checker/make_cases.tcl
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798002652
+timestamp 1798006604
 << checkpaint >>
 rect -1860 -1860 2660 2460
 << nwell >>
@@ -30,4 +30,5 @@ rect 360 400 440 500
 rect 360 100 440 200
 << properties >>
 string lsf_case n-well guard ring whose right side stops one 0.005 um step short of the top side
+string lsf_generator written by tests/cases/checker/make_cases.tcl
 << end >>

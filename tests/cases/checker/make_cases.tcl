@@ -2,6 +2,11 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/cases/checker/make_cases.tcl
 
 set folder [file dirname [file normalize [info script]]]
+
+# Magic would read an old case from the folder and paint over it
+foreach old [glob -nocomplain -directory $folder lsf_*_case_*.mag] {
+    file delete $old
+}
 addpath $folder
 
 proc paint_um {layer x0 y0 x1 y1} {
@@ -13,6 +18,7 @@ proc start {cell about} {
     cellname create $cell
     load $cell -silent
     property lsf_case $about
+    property lsf_generator "written by tests/cases/checker/make_cases.tcl"
 }
 
 proc finish {cell} {
