@@ -2,18 +2,8 @@ source [file join [file dirname [info script]] common.tcl]
 
 set cases [file join $root tests cases capmim]
 set work [file join $scratch capmim]
-set refused [file join $work refused]
 set cell lsf_capmim_c6_u12_s28p7
 set capacitors {C1P C1N C2P C2N CFP CFN}
-
-# A refused size must name its parameter and leave no .mag behind
-proc capmim_refused {parameters pattern} {
-    global refused
-    file delete -force $refused
-    lassign [magic_cell lsf_capmim $parameters $refused] status output
-    set files [glob -nocomplain -directory $refused *.mag]
-    list $status [regexp -- $pattern $output] [llength $files]
-}
 
 # Cell properties of a .mag file as a dict
 proc mag_properties {path} {
@@ -80,13 +70,6 @@ proc centroid_offsets {units} {
     return $offsets
 }
 
-proc error_of {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
-
 # Hand value of one capacitor in pF at the kit's nominal 2.0 fF/um2 and 0.151 fF/um
 proc hand_pf {units side} {
     expr {$units * ($side * $side * 2.0 + 4 * $side * 0.151) / 1000.0}
@@ -141,35 +124,35 @@ if {[file exists $netlist]} {
 }
 
 test capmim-1.1 {an odd unit count is refused} {
-    capmim_refused {count 6 units 13 side 28.7} {error: .*units = 13 is odd}
+    refused lsf_capmim {count 6 units 13 side 28.7} {error: .*units = 13 is odd}
 } {1 1 0}
 
 test capmim-1.2 {zero units are refused} {
-    capmim_refused {count 6 units 0 side 28.7} {error: .*units = 0 is below}
+    refused lsf_capmim {count 6 units 0 side 28.7} {error: .*units = 0 is below}
 } {1 1 0}
 
 test capmim-1.3 {an odd capacitor count is refused} {
-    capmim_refused {count 5 units 12 side 28.7} {error: .*count = 5 is odd}
+    refused lsf_capmim {count 5 units 12 side 28.7} {error: .*count = 5 is odd}
 } {1 1 0}
 
 test capmim-1.4 {a side of 0.995 um, under capm.1, is refused} {
-    capmim_refused {count 6 units 12 side 0.995} {error: .*side = 0\.995 um is below .*capm\.1}
+    refused lsf_capmim {count 6 units 12 side 0.995} {error: .*side = 0\.995 um is below .*capm\.1}
 } {1 1 0}
 
 test capmim-1.5 {a side of 30.005 um, past Magic's largest unit, is refused} {
-    capmim_refused {count 6 units 12 side 30.005} {error: .*side = 30\.005 um is above}
+    refused lsf_capmim {count 6 units 12 side 30.005} {error: .*side = 30\.005 um is above}
 } {1 1 0}
 
 test capmim-1.6 {a side that is not a number is refused} {
-    capmim_refused {count 6 units 12 side 28.7um} {error: .*side = '28\.7um' is not a number}
+    refused lsf_capmim {count 6 units 12 side 28.7um} {error: .*side = '28\.7um' is not a number}
 } {1 1 0}
 
 test capmim-1.7 {a side off the 5 nm grid is refused} {
-    capmim_refused {count 6 units 12 side 28.702} {error: .*side = 28\.702 um is off the}
+    refused lsf_capmim {count 6 units 12 side 28.702} {error: .*side = 28\.702 um is off the}
 } {1 1 0}
 
 test capmim-1.8 {a missing parameter is refused} {
-    capmim_refused {count 6 units 12} {error: .*parameter 'side' is missing}
+    refused lsf_capmim {count 6 units 12} {error: .*parameter 'side' is missing}
 } {1 1 0}
 
 test capmim-2.1 {the smallest array and the largest unit are drawn} {

@@ -154,25 +154,16 @@ test chk-4.3 {the 13-segment quad has the rail ports, then VDD and VSS} {
 
 # Ring generator
 
-set refused [file join $scratch ring_refused]
-
-proc ring_refused {parameters pattern} {
-    global refused
-    file delete -force $refused
-    lassign [magic_cell lsf_guardring $parameters $refused] status output
-    list $status [regexp -- $pattern $output] [llength [glob -nocomplain -directory $refused *.mag]]
-}
-
 test ring-1.1 {a width of 0 um is refused} {
-    ring_refused {width 0 height 10} {error: .*width = 0 um is below}
+    refused lsf_guardring {width 0 height 10} {error: .*width = 0 um is below}
 } {1 1 0}
 
 test ring-1.2 {a height off the grid is refused} {
-    ring_refused {width 10 height 10.002} {error: .*height = 10\.002 um is off}
+    refused lsf_guardring {width 10 height 10.002} {error: .*height = 10\.002 um is off}
 } {1 1 0}
 
 test ring-1.3 {a missing height is refused} {
-    ring_refused {width 10} {error: .*height' is missing}
+    refused lsf_guardring {width 10} {error: .*height' is missing}
 } {1 1 0}
 
 test ring-1.4 {a ring around a 10 x 10 um box is 14.22 um square with VDD and VSS ports} {

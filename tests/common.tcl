@@ -36,6 +36,22 @@ proc bench_values {deck folder args} {
     return $values
 }
 
+# A refused size must name its parameter and leave no .mag behind
+proc refused {generator parameters pattern} {
+    global scratch
+    set folder [file join $scratch refused_$generator]
+    file delete -force $folder
+    lassign [magic_cell $generator $parameters $folder] status output
+    list $status [regexp -- $pattern $output] [llength [glob -nocomplain -directory $folder *.mag]]
+}
+
+proc error_of {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
 proc within {value expected fraction} {
     expr {abs($value - $expected) <= $fraction * abs($expected)}
 }

@@ -1,15 +1,11 @@
 source [file join [file dirname [info script]] common.tcl]
 
+source [file join $root analysis sizing.tcl]
+
 # Device data as the Makefile writes it
 proc device_data {corner} {
     global root
-    set values {}
-    set handle [open [file join $root build analysis devicedata_$corner.txt]]
-    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [read $handle]] {
-        dict set values $name $value
-    }
-    close $handle
-    return $values
+    sizing::read_device_data [file join $root build analysis devicedata_$corner.txt]
 }
 
 set typical [device_data tt_27]

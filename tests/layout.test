@@ -1,16 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set refused [file join $scratch refused]
-
-# A refused size must name its parameter and leave no .mag behind
-proc refused {generator parameters pattern} {
-    global refused
-    file delete -force $refused
-    lassign [magic_cell $generator $parameters $refused] status output
-    set files [glob -nocomplain -directory $refused *.mag]
-    list $status [regexp -- $pattern $output] [llength $files]
-}
-
 test gen-1.1 {W = 0.41 um is refused} {
     refused lsf_mosres {w 0.41 l 20 n 13} {error: .*W = 0\.41}
 } {1 1 0}

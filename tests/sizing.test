@@ -7,13 +7,6 @@ set bad [file join $cases devicedata_bad]
 set corners {tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70}
 set data [sizing::load_corners $good $corners]
 
-proc error_of {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
-
 # Device data with every g_seg_ns figure of one corner scaled
 proc scaled {data corner factor} {
     foreach point $sizing::vc_points_mv {
