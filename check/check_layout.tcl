@@ -3,6 +3,8 @@
 namespace eval check {
     variable failures 0
     variable scratch ""
+    variable labels {}
+    variable selections 0
 
     # Layers that make up each ring
     variable ptap_types {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}
@@ -161,17 +163,24 @@ proc check::read_hierarchy {cell path magdir} {
     return $top_properties
 }
 
-# Flattened paint of a loaded cell: type to list of {x0 y0 x1 y1} in internal units
+# Flattened paint of a cell, which stays loaded: type to list of {x0 y0 x1 y1} in internal units.
+# Its labels go into the variable labels, each as {text layer x0 y0 x1 y1}.
 proc check::flat_rects {cell magdir} {
     variable scratch
-    variable skipped_sections
+    variable labels
     set flat ${cell}__flat
     load [file join $magdir $cell]
     flatten $flat
     load $flat
     set path [file join $scratch $flat.mag]
     save $path
+    lassign [check::saved_rects $path] rects labels
+    return $rects
+}
 
+# Paint and labels of a saved .mag
+proc check::saved_rects {path} {
+    variable skipped_sections
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
@@ -180,6 +189,7 @@ proc check::flat_rects {cell magdir} {
     lassign [tech lambda] tech_numerator tech_denominator
     set factor [expr {double($tech_denominator) / $tech_numerator}]
     set rects {}
+    set labels {}
     set section ""
     foreach line $lines {
         if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
@@ -188,9 +198,11 @@ proc check::flat_rects {cell magdir} {
             continue
         } elseif {$section ni $skipped_sections && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
             dict lappend rects $section [lmap value [list $x0 $y0 $x1 $y1] {expr {round($value * $factor)}}]
+        } elseif {[regexp {^rlabel (\S+)( s)? (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (.+)$} $line -> layer - x0 y0 x1 y1 text]} {
+            lappend labels [list $text $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {round($value * $factor)}}]]
         }
     }
-    return $rects
+    return [list $rects $labels]
 }
 
 proc check::rects_of {rects types} {
@@ -336,6 +348,85 @@ proc check::ring_state {rects types core} {
     return closed
 }
 
+# Area of rect covered by a list of rectangles that do not overlap each other
+proc check::covered_area {rect cover} {
+    lassign $rect left bottom right top
+    set area 0
+    foreach piece $cover {
+        lassign $piece x0 y0 x1 y1
+        set width [expr {min($right, $x1) - max($left, $x0)}]
+        set height [expr {min($top, $y1) - max($bottom, $y0)}]
+        if {$width > 0 && $height > 0} {
+            incr area [expr {$width * $height}]
+        }
+    }
+    return $area
+}
+
+# Every label of the port must sit on paint of its layer whose net holds the whole ring.
+# Magic traces the net from the label's corner through the tech file's connections.
+proc check::ring_net {cell name rects core groups port} {
+    variable labels
+    variable scratch
+    variable selections
+
+    set rings {}
+    foreach types $groups {
+        set ring {}
+        foreach rect [check::rects_of $rects $types] {
+            if {![check::touches $rect $core]} {
+                lappend ring $rect
+            }
+        }
+        lappend rings $types $ring
+    }
+
+    set found [lsearch -all -inline -index 0 -exact $labels $port]
+    if {![llength $found]} {
+        check::report $cell "$name is not tied to $port: there is no label $port"
+        return 0
+    }
+    set clean 1
+    foreach label $found {
+        lassign $label - layer x0 y0
+        set place "label $port at ([check::um $x0], [check::um $y0]) um"
+        if {$layer eq "space"} {
+            check::report $cell "$name is not tied to $port: $place is on no paint"
+            set clean 0
+            continue
+        }
+        select clear
+        box values [check::um $x0]um [check::um $y0]um [check::um $x0]um [check::um $y0]um
+        select net $layer
+        if {![llength [lindex [what -list] 0]]} {
+            check::report $cell "$name is not tied to $port: $place is on no $layer"
+            set clean 0
+            continue
+        }
+        set path [file join $scratch net_[incr selections]]
+        select save $path
+        lassign [check::saved_rects $path.mag] net
+        select clear
+
+        set total 0
+        set reached 0
+        foreach {types ring} $rings {
+            set cover [check::rects_of $net $types]
+            foreach rect $ring {
+                lassign $rect left bottom right top
+                incr total [expr {($right - $left) * ($top - $bottom)}]
+                incr reached [check::covered_area $rect $cover]
+            }
+        }
+        if {$reached < $total} {
+            set share [expr {$reached == 0 ? "none" : "[format %.1f [expr {100.0 * $reached / $total}]] %"}]
+            check::report $cell "$name is not tied to $port: $place reaches $share of the ring"
+            set clean 0
+        }
+    }
+    return $clean
+}
+
 proc check::guard_rings {cell rects} {
     variable ptap_types
     variable ntap_types
@@ -367,10 +458,22 @@ proc check::guard_rings {cell rects} {
         }
     }
 
+    # A ring not tied to its rail is no guard ring either
+    if {[check::ring_state $rects $ptap_types $core] ne "missing"} {
+        if {![check::ring_net $cell "p-tap guard ring" $rects $core [list $ptap_types] VSS]} {
+            set clean 0
+        }
+    }
+    if {[check::ring_state $rects $nwell_types $core] ne "missing"} {
+        if {![check::ring_net $cell "n-well guard ring" $rects $core [list $nwell_types $ntap_types] VDD]} {
+            set clean 0
+        }
+    }
+
     if {$clean} {
         lassign $core left bottom right top
         puts "ok: $cell: p-tap and n-well guard rings closed around the core\
-            ([check::um $left] [check::um $bottom] [check::um $right] [check::um $top] um)"
+            ([check::um $left] [check::um $bottom] [check::um $right] [check::um $top] um) and tied to VSS and VDD"
     }
     return $clean
 }
@@ -402,11 +505,13 @@ proc check::dummy_ring {cell rects properties} {
     set columns [check::array_property $cell $properties lsf_array_columns count]
     set pitch_x [check::array_property $cell $properties lsf_unit_pitch_x length]
     set pitch_y [check::array_property $cell $properties lsf_unit_pitch_y length]
-    if {"" in [list $rows $columns $pitch_x $pitch_y]} {
+    set side [check::array_property $cell $properties lsf_unit_side length]
+    if {"" in [list $rows $columns $pitch_x $pitch_y $side]} {
         return 0
     }
     set step_x [expr {round($pitch_x / $unit_um)}]
     set step_y [expr {round($pitch_y / $unit_um)}]
+    set step_side [expr {round($side / $unit_um)}]
 
     # One unit per group of touching MIM rectangles, placed by its centre
     set mim [check::rects_of $rects $mim_types]
@@ -434,10 +539,23 @@ proc check::dummy_ring {cell rects properties} {
         }
         set groups [list {*}$kept $merged]
     }
+    # Every unit, dummies included, is the declared square
     set centres {}
+    set wrong {}
     foreach group $groups {
         lassign [check::bounding_box $group] x0 y0 x1 y1
         lappend centres [list [expr {$x0 + $x1}] [expr {$y0 + $y1}]]
+        if {$x1 - $x0 != $step_side || $y1 - $y0 != $step_side} {
+            lappend wrong [list $x0 $y0 $x1 $y1]
+        }
+    }
+    if {[llength $wrong]} {
+        lassign [lindex [lsort -integer -index 0 [lsort -integer -index 1 $wrong]] 0] x0 y0 x1 y1
+        set more [expr {[llength $wrong] > 1 ? ", and [expr {[llength $wrong] - 1}] more" : ""}]
+        check::report $cell "MIM unit at ([check::um [expr {($x0 + $x1) / 2.0}]], [check::um [expr {($y0 + $y1) / 2.0}]]) um\
+            is [check::um [expr {$x1 - $x0}]] x [check::um [expr {$y1 - $y0}]] um, not the declared\
+            [check::um $step_side] um square$more"
+        return 0
     }
 
     # Centres are doubled to stay on integers, and must sit exactly on the pitch from the lowest, leftmost unit

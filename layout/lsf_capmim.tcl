@@ -324,6 +324,7 @@ proc lsf_capmim {given folder} {
     property lsf_array_columns $columns
     property lsf_unit_pitch_x [expr {double($pitch_x)}]
     property lsf_unit_pitch_y [expr {double($pitch_y)}]
+    property lsf_unit_side [expr {double($side)}]
 
     lsf::save_cell $cell $folder
     return [dict create cell $cell pitch_x $pitch_x pitch_y $pitch_y rows $rows columns $columns]

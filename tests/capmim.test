@@ -172,10 +172,10 @@ test capmim-3.2 {the .mag holds 6 x 12 units and a ring of 40} {
     rect_groups [concat [mag_rects $mag mimcap] [mag_rects $mag mimcapcontact]]
 } 112
 
-test capmim-3.3 {the properties give the array with its ring and the unit pitch} {
+test capmim-3.3 {the properties give the array with its ring, the unit pitch and the unit side} {
     set properties [mag_properties $mag]
-    lmap name {lsf_array_rows lsf_array_columns lsf_unit_pitch_x lsf_unit_pitch_y} {dict get $properties $name}
-} {8 14 30.3 33.1}
+    lmap name {lsf_array_rows lsf_array_columns lsf_unit_pitch_x lsf_unit_pitch_y lsf_unit_side} {dict get $properties $name}
+} {8 14 30.3 33.1 28.7}
 
 test capmim-3.4 {every capacitor extracts to 12 units between its own plates, and 40 dummies sit on VSS} {
     set offsets [centroid_offsets [mim_units [file join $extracted $cell.ext]]]

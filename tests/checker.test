@@ -24,7 +24,7 @@ proc checked {magdir cell} {
 
 test chk-1.1 {closed guard rings around one pfet pass} {
     checked $cases lsf_quad_case_clean
-} {0 {ok: lsf_quad_case_clean: p-tap and n-well guard rings closed around the core (0 0 4 3 um)}}
+} {0 {ok: lsf_quad_case_clean: p-tap and n-well guard rings closed around the core (0 0 4 3 um) and tied to VSS and VDD}}
 
 test chk-1.2 {a 0.5 um gap in the p-tap ring fails} {
     checked $cases lsf_quad_case_gap
@@ -42,6 +42,33 @@ test chk-1.5 {a quad with no rings fails on both} {
     checked $cases lsf_quad_case_bare
 } {1 {error: lsf_quad_case_bare: p-tap guard ring is missing
 error: lsf_quad_case_bare: n-well guard ring is missing}}
+
+# Rings drawn but not tied to their rails
+
+test chk-1.6 {a VSS label 3 um off the p-tap ring, on no paint, fails} {
+    checked $cases lsf_quad_case_floating
+} {1 {error: lsf_quad_case_floating: p-tap guard ring is not tied to VSS: label VSS at (-0.7, -3.7) um is on no metal1}}
+
+test chk-1.7 {a p-tap ring without contacts fails, though its metal1 carries the label} {
+    checked $cases lsf_quad_case_nolicon
+} {1 {error: lsf_quad_case_nolicon: p-tap guard ring is not tied to VSS: label VSS at (-0.7, -0.7) um reaches none of the ring}}
+
+test chk-1.8 {rings with no VDD label fail} {
+    checked $cases lsf_quad_case_nolabel
+} {1 {error: lsf_quad_case_nolabel: n-well guard ring is not tied to VDD: there is no label VDD}}
+
+test chk-1.9 {VDD and VSS labels on each other's ring fail on both} {
+    checked $cases lsf_quad_case_swapped
+} {1 {error: lsf_quad_case_swapped: p-tap guard ring is not tied to VSS: label VSS at (-2.8, 5.4) um reaches none of the ring
+error: lsf_quad_case_swapped: n-well guard ring is not tied to VDD: label VDD at (-0.7, -0.7) um reaches none of the ring}}
+
+test chk-1.10 {a second VSS label on a pad of its own fails, though the first is on the ring} {
+    checked $cases lsf_quad_case_twolabels
+} {1 {error: lsf_quad_case_twolabels: p-tap guard ring is not tied to VSS: label VSS at (8, 0) um reaches none of the ring}}
+
+test chk-1.11 {a 0.4 um island of p+ tap on no net fails} {
+    checked $cases lsf_quad_case_island
+} {1 {error: lsf_quad_case_island: p-tap guard ring is not tied to VSS: label VSS at (-0.7, -0.7) um reaches 97.8 % of the ring}}
 
 # Dummy rings
 
@@ -76,6 +103,18 @@ test chk-2.7 {a unit 0.005 um off its pitch fails} {
 test chk-2.8 {four drawn rows declared as three fail} {
     checked $cases lsf_capmim_case_extra
 } {1 {error: lsf_capmim_case_extra: MIM units span 4 rows and 5 columns, more than the declared 3 x 5}}
+
+test chk-2.9 {a dummy drawn 2 um wide about its centre fails} {
+    checked $cases lsf_capmim_case_narrow
+} {1 {error: lsf_capmim_case_narrow: MIM unit at (11.5, 1.5) um is 2 x 3 um, not the declared 3 um square}}
+
+test chk-2.10 {a core unit 0.01 um narrow about its centre fails} {
+    checked $cases lsf_capmim_case_thin
+} {1 {error: lsf_capmim_case_thin: MIM unit at (11.5, 7.5) um is 2.99 x 3 um, not the declared 3 um square}}
+
+test chk-2.11 {a missing unit side property fails} {
+    checked $cases lsf_capmim_case_noside
+} {1 {error: lsf_capmim_case_noside: property lsf_unit_side is missing}}
 
 # Inputs that cannot be checked
 

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798006604
+timestamp 1798011816
 << checkpaint >>
 rect -680 -680 2980 2780
 << metal3 >>
@@ -127,4 +127,5 @@ string lsf_case 4 x 5 array of MIM units with no core unit at row 2, column 1
 string lsf_generator written by tests/cases/checker/make_cases.tcl
 string lsf_unit_pitch_x 5
 string lsf_unit_pitch_y 6
+string lsf_unit_side 3
 << end >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798006604
+timestamp 1798011816
 << checkpaint >>
 rect -680 -680 2980 2780
 << metal3 >>
@@ -132,4 +132,5 @@ string lsf_array_rows 4
 string lsf_case complete 4 x 5 array of MIM units without the property lsf_unit_pitch_y
 string lsf_generator written by tests/cases/checker/make_cases.tcl
 string lsf_unit_pitch_x 5
+string lsf_unit_side 3
 << end >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798006604
+timestamp 1798011816
 << checkpaint >>
 rect -180 -80 2480 2180
 << metal3 >>
@@ -49,4 +49,5 @@ string lsf_case 2 x 3 core of MIM units declared as a 4 x 5 array, with no dummy
 string lsf_generator written by tests/cases/checker/make_cases.tcl
 string lsf_unit_pitch_x 5
 string lsf_unit_pitch_y 6
+string lsf_unit_side 3
 << end >>

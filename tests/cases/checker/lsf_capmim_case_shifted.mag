@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798006604
+timestamp 1798011816
 << checkpaint >>
 rect -1360 -1360 5960 5560
 << metal3 >>
@@ -134,4 +134,5 @@ string lsf_case 4 x 5 array of MIM units with the unit at row 1, column 0 moved 
 string lsf_generator written by tests/cases/checker/make_cases.tcl
 string lsf_unit_pitch_x 5
 string lsf_unit_pitch_y 6
+string lsf_unit_side 3
 << end >>

@@ -34,11 +34,30 @@ proc device {} {
     paint_um poly 1.8 0.5 2.2 2.5
 }
 
-# A p-tap ring and an n-well ring with its n+ tap, each as four sides
-proc ptap_ring {skip} {
+# One side of a tap ring: tap, li and metal1, with a contact and mcon strip inside
+proc ring_side {tap contact box contacted} {
+    paint_um $tap {*}$box
+    paint_um li {*}$box
+    paint_um metal1 {*}$box
+    if {$contacted} {
+        lassign $box x0 y0 x1 y1
+        set strip [lmap value [list [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]] {format %.3f $value}]
+        paint_um $contact {*}$strip
+        paint_um mcon {*}$strip
+    }
+}
+
+proc label_um {name x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c metal1
+}
+
+# A p-tap ring on VSS and an n-well ring with its n+ tap on VDD, each as four sides.
+# The labels sit on the bottom side of the p-tap ring and the top side of the n+ tap.
+proc ptap_ring {skip {contacted 1}} {
     foreach {side box} {bottom {-0.7 -0.7 4.7 -0.3} top {-0.7 3.3 4.7 3.7} left {-0.7 -0.7 -0.3 3.7} right {4.3 -0.7 4.7 3.7}} {
         if {$side ne $skip} {
-            paint_um psd {*}$box
+            ring_side psd psc $box $contacted
         }
     }
 }
@@ -53,26 +72,38 @@ proc nwell_ring {{right_top 6.0}} {
 proc ntap_ring {skip} {
     foreach {side box} {bottom {-2.8 -2.8 6.8 -2.4} top {-2.8 5.4 6.8 5.8} left {-2.8 -2.8 -2.4 5.8} right {6.4 -2.8 6.8 5.8}} {
         if {$side ne $skip} {
-            paint_um nsd {*}$box
+            ring_side nsd nsc $box 1
         }
     }
 }
 
+proc vss_label {} {
+    label_um VSS -0.7 -0.7 4.7 -0.3
+}
+
+proc vdd_label {} {
+    label_um VDD -2.8 5.4 6.8 5.8
+}
+
+proc rings {} {
+    ptap_ring none
+    nwell_ring
+    ntap_ring none
+    vss_label
+    vdd_label
+}
+
 # Guard rings
-start lsf_quad_case_clean "closed p-tap and n-well guard rings around one pfet"
+start lsf_quad_case_clean "closed p-tap and n-well guard rings around one pfet, tied to VSS and VDD"
 device
-ptap_ring none
-nwell_ring
-ntap_ring none
+rings
 finish lsf_quad_case_clean
 
 start lsf_quad_case_gap "p-tap guard ring with a 0.5 um gap in its left side"
 device
-ptap_ring none
+rings
 box values -0.7um 1um -0.3um 1.5um
-erase psd
-nwell_ring
-ntap_ring none
+erase
 finish lsf_quad_case_gap
 
 start lsf_quad_case_short "n-well guard ring whose right side stops one 0.005 um step short of the top side"
@@ -80,6 +111,8 @@ device
 ptap_ring none
 nwell_ring 5.095
 ntap_ring none
+vss_label
+vdd_label
 finish lsf_quad_case_short
 
 start lsf_quad_case_tap "closed n-well guard ring whose n+ tap has no bottom side"
@@ -87,11 +120,62 @@ device
 ptap_ring none
 nwell_ring
 ntap_ring bottom
+vss_label
+vdd_label
 finish lsf_quad_case_tap
 
 start lsf_quad_case_bare "one pfet and no guard ring"
 device
 finish lsf_quad_case_bare
+
+# Rings that are drawn but not tied to their rails
+start lsf_quad_case_floating "closed guard rings whose VSS label sits 3 um below the p-tap ring, on no paint"
+device
+ptap_ring none
+nwell_ring
+ntap_ring none
+label_um VSS -0.7 -3.7 4.7 -3.3
+vdd_label
+finish lsf_quad_case_floating
+
+start lsf_quad_case_nolicon "closed guard rings whose p-tap ring has no contacts, so its metal1 never reaches the tap"
+device
+ptap_ring none 0
+nwell_ring
+ntap_ring none
+vss_label
+vdd_label
+finish lsf_quad_case_nolicon
+
+start lsf_quad_case_nolabel "closed guard rings with no VDD label"
+device
+ptap_ring none
+nwell_ring
+ntap_ring none
+vss_label
+finish lsf_quad_case_nolabel
+
+start lsf_quad_case_swapped "closed guard rings with the VDD label on the p-tap ring and the VSS label on the n+ tap"
+device
+ptap_ring none
+nwell_ring
+ntap_ring none
+label_um VDD -0.7 -0.7 4.7 -0.3
+label_um VSS -2.8 5.4 6.8 5.8
+finish lsf_quad_case_swapped
+
+start lsf_quad_case_twolabels "closed guard rings with a second VSS label on a metal1 pad of its own"
+device
+rings
+paint_um metal1 8.0 0 8.4 0.4
+label_um VSS 8.0 0 8.4 0.4
+finish lsf_quad_case_twolabels
+
+start lsf_quad_case_island "closed guard rings tied to their rails, with a 0.4 um island of p+ tap outside them on no net"
+device
+rings
+paint_um psd 8.0 0 8.4 0.4
+finish lsf_quad_case_island
 
 # Its device lives in a subcell whose file is then removed
 start lsf_case_device "one pfet, deleted once lsf_quad_case_orphan uses it"
@@ -100,14 +184,13 @@ finish lsf_case_device
 start lsf_quad_case_orphan "closed guard rings around a subcell whose layout is missing"
 box values 0 0 0 0
 getcell lsf_case_device
-ptap_ring none
-nwell_ring
-ntap_ring none
+rings
 finish lsf_quad_case_orphan
 file delete [file join $folder lsf_case_device.mag]
 
 # Dummy arrays of 3 x 3 um MIM units at 5 um across and 6 um up, 4 rows by 5 columns
-proc array {missing properties {shifted {}}} {
+# A unit named in narrowed is drawn that much narrower, about its centre
+proc array {missing properties {shifted {}} {narrowed {}}} {
     for {set row 0} {$row < 4} {incr row} {
         for {set column 0} {$column < 5} {incr column} {
             if {[list $row $column] in $missing} {
@@ -115,8 +198,16 @@ proc array {missing properties {shifted {}}} {
             }
             set x [expr {$column * 5 + ([list $row $column] in $shifted ? 0.005 : 0)}]
             set y [expr {$row * 6}]
+            set inset 0
+            foreach {place width} $narrowed {
+                if {$place eq [list $row $column]} {
+                    set inset [expr {(3 - $width) / 2.0}]
+                }
+            }
+            set left [format %.4f [expr {$x + $inset}]]
+            set right [format %.4f [expr {$x + 3 - $inset}]]
             paint_um metal3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 3.5}] [expr {$y + 3.5}]
-            paint_um mimcap $x $y [expr {$x + 3}] [expr {$y + 3}]
+            paint_um mimcap $left $y $right [expr {$y + 3}]
             paint_um mimcc [expr {$x + 1}] [expr {$y + 1}] [expr {$x + 2}] [expr {$y + 2}]
         }
     }
@@ -125,7 +216,7 @@ proc array {missing properties {shifted {}}} {
     }
 }
 
-set declared {lsf_array_rows 4 lsf_array_columns 5 lsf_unit_pitch_x 5 lsf_unit_pitch_y 6}
+set declared {lsf_array_rows 4 lsf_array_columns 5 lsf_unit_pitch_x 5 lsf_unit_pitch_y 6 lsf_unit_side 3}
 set ring {}
 for {set column 0} {$column < 5} {incr column} {
     lappend ring [list 0 $column] [list 3 $column]
@@ -149,8 +240,20 @@ array $ring $declared
 finish lsf_capmim_case_noring
 
 start lsf_capmim_case_noproperty "complete 4 x 5 array of MIM units without the property lsf_unit_pitch_y"
-array {} [lrange $declared 0 end-2]
+array {} [dict remove $declared lsf_unit_pitch_y]
 finish lsf_capmim_case_noproperty
+
+start lsf_capmim_case_noside "complete 4 x 5 array of MIM units without the property lsf_unit_side"
+array {} [dict remove $declared lsf_unit_side]
+finish lsf_capmim_case_noside
+
+start lsf_capmim_case_narrow "4 x 5 array of MIM units whose dummy at row 0, column 2 is 2 um wide about its centre"
+array {} $declared {} {{0 2} 2}
+finish lsf_capmim_case_narrow
+
+start lsf_capmim_case_thin "4 x 5 array of MIM units whose core unit at row 1, column 2 is 0.01 um narrow about its centre"
+array {} $declared {} {{1 2} 2.99}
+finish lsf_capmim_case_thin
 
 start lsf_capmim_case_tworows "complete 4 x 5 array of MIM units declared with 2 rows, one below the least"
 array {} [dict replace $declared lsf_array_rows 2]
@@ -177,11 +280,11 @@ proc variant {source target replacements} {
 
 variant lsf_quad_case_clean lsf_quad_case_garbled {
     "<< pdiff >>\nrect" "<< pdiff >>\nrect 200 x"
-    "closed p-tap and n-well guard rings around one pfet" "garbled copy of lsf_quad_case_clean, with a broken pdiff line"
+    "closed p-tap and n-well guard rings around one pfet, tied to VSS and VDD" "garbled copy of lsf_quad_case_clean, with a broken pdiff line"
 }
 variant lsf_quad_case_clean lsf_quad_case_nokit {
     "tech sky130A" "tech nokit"
-    "closed p-tap and n-well guard rings around one pfet" "copy of lsf_quad_case_clean drawn for a made-up kit"
+    "closed p-tap and n-well guard rings around one pfet, tied to VSS and VDD" "copy of lsf_quad_case_clean drawn for a made-up kit"
 }
 
 exit 0

@@ -18,7 +18,7 @@ Every bottom plate (metal3) connects to the driven side and every top plate (met
 | `CFP_TOP`, `CFN_TOP` | top plates of Cf, to integrator B's virtual grounds |
 | `VSS` | both plates of every dummy |
 
-The generator takes the capacitor count (even), the units per capacitor (even) and the unit side (1 to 30 um on the 5 nm grid) as parameters. It writes the cell properties `lsf_array_rows`, `lsf_array_columns`, `lsf_unit_pitch_x` and `lsf_unit_pitch_y`, which the layout checker reads.
+The generator takes the capacitor count (even), the units per capacitor (even) and the unit side (1 to 30 um on the 5 nm grid) as parameters. It writes the cell properties `lsf_array_rows`, `lsf_array_columns`, `lsf_unit_pitch_x`, `lsf_unit_pitch_y` and `lsf_unit_side`, which the layout checker reads.
 
 The array is 444.2 by 265.2 um, 117,802 um2, which is 1.8 % under its allotment of 120,000 um2 (`signoff run signoff/notch.toml`, goal `lsf_capmim_c6_u12_s28p7.area_um2`).
 
@@ -37,6 +37,22 @@ The array is 444.2 by 265.2 um, 117,802 um2, which is 1.8 % under its allotment 
 
 On the extracted array every ratio is 1 and every pair mismatch is under 0.0013 % at all six corners (`signoff run signoff/notch.toml`). The top plates see 103.8 to 148.3 fF of other capacitance, and Cf's pair differs most (103.8 against 138.5 fF, 0.17 % of 20 pF).
 
+### Rows
+
+Seven rows of our own in `signoff/notch.toml` hold the extracted array at the six locked corners, and all of them are binding. The ratios and pair matching set where the notch's zeros sit against its poles and how well the two halves cancel, and the couplings act in parallel with the quads and take a share of the phase budget at integrator A. A unit drawn 0.3 um short in C1P moves C1P 0.17 % off C1N and fails `capmim_c1_pair` (the fault `short_c1p_unit`).
+
+| row | figure | limit | what it guards |
+| --- | --- | --- | --- |
+| `capmim_c2_ratio` | `c2_over_c1` | 0.999 to 1.001 | the pole frequency against the zero |
+| `capmim_cf_ratio` | `cf_over_c1` | 0.999 to 1.001 | the symmetry of the notch |
+| `capmim_c1_pair` | `c1_pair_pct` | -0.1 to 0.1 % | C1P against C1N |
+| `capmim_cf_pair` | `cf_pair_pct` | -0.1 to 0.1 % | CFP against CFN |
+| `capmim_cpl_aout_vgb` | `cpl_aout_vgb_ff` | at most 17 fF | coupling in parallel with G12 |
+| `capmim_cpl_in_vga` | `cpl_in_vga_ff` | at most 17 fF | coupling in parallel with Gin |
+| `capmim_cpl_out_vga` | `cpl_out_vga_ff` | at most 17 fF | coupling in parallel with G21 |
+
+None of the array rows is kept as information only. The bench also prints `c2_pair_pct` and each top plate's capacitance to the other ports, which no row judges.
+
 ## Guard rings
 
 `lsf::guardring` draws a closed p-tap ring on `VSS` 0.27 um outside a given box and a closed n-well ring with its n+ tap on `VDD` 1.27 um outside that, 2.11 um a side in all. Every quad is drawn inside one. The quad's own n-well stays on `W`, apart from the ring's `VDD`, so the resistor wells can later be biased below VDD.
@@ -51,6 +67,19 @@ The biquad's four quads take 11,046 um2 against their allotment of 20,000 um2.
 
 ## Layout checker
 
-`make check-layout` runs `check/check_layout.tcl` in Magic on every cell that carries a guard ring or a dummy ring. For a quad it finds the core from the devices and the wiring up to metal1 that touches them, and checks that the p-tap ring and the n-well ring each close around it. For the array it checks that every position of the declared array holds a MIM unit on the declared pitch, the ring included. Any failure prints one line naming the cell and the ring, for example `error: lsf_quad_w0p42_l20_n13: p-tap guard ring is not closed`, and the run fails. A missing or unreadable layout or a missing property fails too.
+`make check-layout` runs `check/check_layout.tcl` in Magic on every cell that carries a guard ring or a dummy ring. For a quad it finds the core from the devices and the wiring up to metal1 that touches them, and checks that the p-tap ring and the n-well ring each close around it. It then checks that each ring is tied to its rail. From every `VSS` label Magic traces the net on the label's layer, and the whole p-tap ring must lie on it. From every `VDD` label the whole n-well ring and its n+ tap must. A label on no paint, a ring without its contacts or a stray piece of tap on no net fails. This matters because the quad's schematic has no device on `VDD` or `VSS`, so LVS compares two empty nets and passes a ring that is tied to nothing.
 
-Four planted faults guard the rings: the guard rings left out of the quad, a 1 um gap in the p-tap ring, the quad's well merged into the n-well ring (caught by the quad's LVS, which sees W and VDD shorted), and the dummy ring left out of the array. DRC and LVS pass the gap and the missing dummy ring, because the open ring is still one piece of `VSS` and the shorted dummies drop out of LVS, so the checker alone catches them (`signoff run signoff/notch.toml --only faults`).
+For the array it checks that every unit, dummies included, is a square of the declared side, and that every position of the declared array holds a unit on the declared pitch, the ring included. Any failure prints one line naming the cell and the ring, for example `error: lsf_quad_w0p42_l20_n13: p-tap guard ring is not closed`, and the run fails. A missing or unreadable layout or a missing property fails too.
+
+These planted faults guard the rings and the array. DRC and LVS pass the ones marked checker, so only the layout checker catches them (`signoff run signoff/notch.toml --only faults`).
+
+| fault | planted change | caught by |
+| --- | --- | --- |
+| `no_guard_ring` | the quad's guard rings left out | checker |
+| `ptap_ring_gap` | a 1 um gap in the p-tap ring, still one piece of `VSS` | checker |
+| `floating_vss_label` | the `VSS` label 3 um below the p-tap ring, on no paint | checker |
+| `ptap_ring_no_licon` | the p-tap ring without its licon contacts | checker |
+| `merged_ring_well` | the quad's well merged into the n-well ring | LVS of the quad, which sees `W` and `VDD` shorted |
+| `no_dummy_ring` | the dummy ring left out of the array, whose shorted dummies drop out of LVS | checker |
+| `narrow_dummy` | one dummy drawn 20 um wide about its centre | checker |
+| `short_c1p_unit` | one C1P unit drawn 28.4 um wide | row `capmim_c1_pair`, and the checker |

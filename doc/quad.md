@@ -19,6 +19,18 @@ The four strips are stacked from the bottom as XDP, XCP, XCN, XDN. The direct pa
 
 G is defined as the full differential current over the differential voltage. Taking one side's current instead would halve it, and test `quad-1.1` catches that factor against the 164 nS that one 20 um segment a branch gives at tt, 27 C, VC = 0.125 V.
 
+## Rows
+
+Three rows of our own in `signoff/notch.toml` hold the 13-segment quad on its extracted layout at the six locked corners. Each is binding, so a change that breaks one fails CI, because each guards a figure that the hand analysis builds on.
+
+| row | figure | limit | what it guards |
+| --- | --- | --- | --- |
+| `quad_g_top` | `g_max_ns` | at least 17.5 nS | the top of the tuning range, 125 Hz with 20 pF of high MIM capacitance |
+| `quad_self_ratio` | `self_ratio_125mv` | at most 7 | the load on the OTA, which sets the phase error of integrator A through its loaded gain |
+| `quad_hd3` | `hd3_125mv_pct` | at most 0.4 % | the quads' share of the THD budget |
+
+None of the quad rows is kept as information only. The sf and fs crossings are not locked corners, so the rows do not see the sf 0 C shortfall below, which stays in `signoff/pending`.
+
 ## Results
 
 Each line below is the schematic of `lsf_quad_w0p42_l20_n13`, run with `tclsh bench/run.tcl bench/quad.sp DIR` and the corner options shown. The six locked corners are also run by `signoff run signoff/notch.toml` on the extracted layout.
