@@ -545,16 +545,27 @@ proc check::dummy_ring {cell rects properties} {
     foreach group $groups {
         lassign [check::bounding_box $group] x0 y0 x1 y1
         lappend centres [list [expr {$x0 + $x1}] [expr {$y0 + $y1}]]
-        if {$x1 - $x0 != $step_side || $y1 - $y0 != $step_side} {
-            lappend wrong [list $x0 $y0 $x1 $y1]
+        set area 0
+        foreach rect $group {
+            lassign $rect left bottom right top
+            incr area [expr {($right - $left) * ($top - $bottom)}]
+        }
+        if {$x1 - $x0 != $step_side || $y1 - $y0 != $step_side || $area != $step_side * $step_side} {
+            lappend wrong [list $x0 $y0 $x1 $y1 $area]
         }
     }
     if {[llength $wrong]} {
-        lassign [lindex [lsort -integer -index 0 [lsort -integer -index 1 $wrong]] 0] x0 y0 x1 y1
+        lassign [lindex [lsort -integer -index 0 [lsort -integer -index 1 $wrong]] 0] x0 y0 x1 y1 area
         set more [expr {[llength $wrong] > 1 ? ", and [expr {[llength $wrong] - 1}] more" : ""}]
-        check::report $cell "MIM unit at ([check::um [expr {($x0 + $x1) / 2.0}]], [check::um [expr {($y0 + $y1) / 2.0}]]) um\
-            is [check::um [expr {$x1 - $x0}]] x [check::um [expr {$y1 - $y0}]] um, not the declared\
-            [check::um $step_side] um square$more"
+        set place "MIM unit at ([check::um [expr {($x0 + $x1) / 2.0}]], [check::um [expr {($y0 + $y1) / 2.0}]]) um"
+        if {$x1 - $x0 != $step_side || $y1 - $y0 != $step_side} {
+            check::report $cell "$place is [check::um [expr {$x1 - $x0}]] x [check::um [expr {$y1 - $y0}]] um,\
+                not the declared [check::um $step_side] um square$more"
+        } else {
+            set drawn [format %.4g [expr {$area * $unit_um * $unit_um}]]
+            set declared [format %.4g [expr {$step_side * $step_side * $unit_um * $unit_um}]]
+            check::report $cell "$place covers $drawn um2 of capm, not the $declared um2 of the declared square$more"
+        }
         return 0
     }
 

@@ -112,6 +112,10 @@ test chk-2.10 {a core unit 0.01 um narrow about its centre fails} {
     checked $cases lsf_capmim_case_thin
 } {1 {error: lsf_capmim_case_thin: MIM unit at (11.5, 7.5) um is 2.99 x 3 um, not the declared 3 um square}}
 
+test chk-2.12 {a dummy of the declared outline with a 0.5 um notch in one corner fails} {
+    checked $cases lsf_capmim_case_notched
+} {1 {error: lsf_capmim_case_notched: MIM unit at (21.5, 19.5) um covers 8.75 um2 of capm, not the 9 um2 of the declared square}}
+
 test chk-2.11 {a missing unit side property fails} {
     checked $cases lsf_capmim_case_noside
 } {1 {error: lsf_capmim_case_noside: property lsf_unit_side is missing}}

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798011816
+timestamp 1798012025
 << checkpaint >>
 rect -180 -80 2480 2180
 << metal3 >>

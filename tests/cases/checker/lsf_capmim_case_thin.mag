@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798011816
+timestamp 1798012025
 << checkpaint >>
 rect -1360 -1360 5960 5560
 << metal3 >>

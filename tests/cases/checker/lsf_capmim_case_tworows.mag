@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798011816
+timestamp 1798012025
 << checkpaint >>
 rect -680 -680 2980 2780
 << metal3 >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798011816
+timestamp 1798012025
 << checkpaint >>
 rect -630 -630 1030 930
 << nwell >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798011816
+timestamp 1798012025
 << checkpaint >>
 rect -930 670 1330 1230
 rect -930 -630 1470 670

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1798011816
+timestamp 1798012025
 << checkpaint >>
 rect -930 -930 1330 1230
 << nwell >>
@@ -80,7 +80,7 @@ rect -250 -250 650 -240
 rect 670 -270 680 570
 rect -280 -280 680 -270
 use lsf_case_device  lsf_case_device_0
-timestamp 1798011816
+timestamp 1798012025
 transform 1 0 0 0 1 0
 box 0 0 400 300
 << labels >>

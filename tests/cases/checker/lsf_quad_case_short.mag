@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798011816
+timestamp 1798012025
 << checkpaint >>
 rect -1860 -1860 2660 2460
 << nwell >>

@@ -251,6 +251,12 @@ start lsf_capmim_case_narrow "4 x 5 array of MIM units whose dummy at row 0, col
 array {} $declared {} {{0 2} 2}
 finish lsf_capmim_case_narrow
 
+start lsf_capmim_case_notched "complete 4 x 5 array of MIM units whose dummy at row 3, column 4 has a 0.5 um notch in one corner"
+array {} $declared
+box values 20um 18um 20.5um 18.5um
+erase mimcap
+finish lsf_capmim_case_notched
+
 start lsf_capmim_case_thin "4 x 5 array of MIM units whose core unit at row 1, column 2 is 0.01 um narrow about its centre"
 array {} $declared {} {{1 2} 2.99}
 finish lsf_capmim_case_thin

@@ -69,7 +69,7 @@ The biquad's four quads take 11,046 um2 against their allotment of 20,000 um2.
 
 `make check-layout` runs `check/check_layout.tcl` in Magic on every cell that carries a guard ring or a dummy ring. For a quad it finds the core from the devices and the wiring up to metal1 that touches them, and checks that the p-tap ring and the n-well ring each close around it. It then checks that each ring is tied to its rail. From every `VSS` label Magic traces the net on the label's layer, and the whole p-tap ring must lie on it. From every `VDD` label the whole n-well ring and its n+ tap must. A label on no paint, a ring without its contacts or a stray piece of tap on no net fails. This matters because the quad's schematic has no device on `VDD` or `VSS`, so LVS compares two empty nets and passes a ring that is tied to nothing.
 
-For the array it checks that every unit, dummies included, is a square of the declared side, and that every position of the declared array holds a unit on the declared pitch, the ring included. Any failure prints one line naming the cell and the ring, for example `error: lsf_quad_w0p42_l20_n13: p-tap guard ring is not closed`, and the run fails. A missing or unreadable layout or a missing property fails too.
+For the array it checks that every unit, dummies included, is a full square of the declared side, and that every position of the declared array holds a unit on the declared pitch, the ring included. Any failure prints one line naming the cell and the ring, for example `error: lsf_quad_w0p42_l20_n13: p-tap guard ring is not closed`, and the run fails. A missing or unreadable layout or a missing property fails too.
 
 These planted faults guard the rings and the array. DRC and LVS pass the ones marked checker, so only the layout checker catches them (`signoff run signoff/notch.toml --only faults`).
 
