@@ -13,6 +13,15 @@ namespace eval sizing {
     variable table_w_um 0.42
     variable table_l_um 20.0
 
+    # G of a table segment must lie within this factor of equation 1 either
+    # way.  The seven ngspice corners run from 0.77 of it (ff_70, at the knee)
+    # to 1.37 (ss_0, at 10 mV), and a figure ten times off falls far outside.
+    variable equation_factor 2.0
+
+    # Six-digit figures and the solver's noise stay well inside these
+    variable rounding 1e-4
+    variable direct_spread 1e-3
+
     # Bins of pfet_01v8_lvt
     variable w_min_um 0.42
     variable l_min_um 0.35
@@ -58,6 +67,12 @@ proc sizing::number {text what} {
         error "$what '$text' is not a number"
     }
     scan $text %g value
+    if {![finite $value]} {
+        error "$what '$text' is too large for a double"
+    }
+    if {$value == 0 && [regexp {[1-9]} [regsub {[eE].*} $text {}]]} {
+        error "$what '$text' is too small for a double"
+    }
     return $value
 }
 
@@ -101,6 +116,7 @@ proc sizing::read_device_data {path} {
     close $handle
 
     set values {}
+    set lines {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -118,6 +134,7 @@ proc sizing::read_device_data {path} {
             error $parsed
         }
         dict set values $name $parsed
+        dict set lines $name $number
     }
     if {![dict size $values]} {
         error "device data file $path is empty"
@@ -156,7 +173,77 @@ proc sizing::read_device_data {path} {
     if {[dict get $values vcm_v] >= [dict get $values vdd_v]} {
         error "$path: vcm_v = [dict get $values vcm_v] is not below vdd_v = [dict get $values vdd_v]"
     }
+    check_device_data $path $values $lines
     return $values
+}
+
+# G of one table segment at VC by equation 1, in nS.  The direct device has
+# its gate on VSS and the cross device on VC, so G = gA - gB grows as
+# K' (W/L) VC until the cross pair turns off at VC = VCM - |V_T|.
+proc sizing::equation_conductance {values vc} {
+    variable table_w_um
+    variable table_l_um
+    set overdrive [expr {[dict get $values vcm_v] - [dict get $values vth_v]}]
+    expr {[dict get $values kp_ua_v2] * 1e3 * ($table_w_um / $table_l_um) * min($vc, $overdrive)}
+}
+
+proc sizing::entry {path values lines name} {
+    return "$path line [dict get $lines $name]: $name = [dict get $values $name]"
+}
+
+proc sizing::check_device_data {path values lines} {
+    variable vc_points_mv
+    variable table_w_um
+    variable table_l_um
+    variable equation_factor
+    variable rounding
+    variable direct_spread
+
+    if {[dict get $values vth_v] >= [dict get $values vcm_v]} {
+        error "[entry $path $values $lines vth_v] is not below vcm_v = [dict get $values vcm_v], so equation 1 gives no G to compare the table with"
+    }
+
+    # G against equation 1
+    foreach point $vc_points_mv {
+        set name g_seg_ns_$point
+        set expected [equation_conductance $values [expr {$point / 1000.0}]]
+        set ratio [expr {[dict get $values $name] / $expected}]
+        if {$ratio > $equation_factor || $ratio < 1.0 / $equation_factor} {
+            error [format "%s is %.4g times the %.5g nS of equation 1 with kp_ua_v2 = %s, vth_v = %s and W/L = %g/%g um, outside a factor of %g" \
+                [entry $path $values $lines $name] $ratio $expected [dict get $values kp_ua_v2] \
+                [dict get $values vth_v] $table_w_um $table_l_um $equation_factor]
+        }
+    }
+
+    # The cross pair only turns further off as VC rises, so G never falls
+    # and the self-admittance gA + gB never drops below G = gA - gB
+    set previous ""
+    foreach point $vc_points_mv {
+        set g [dict get $values g_seg_ns_$point]
+        set self [dict get $values self_seg_ns_$point]
+        if {$previous ne "" && $g < [dict get $values g_seg_ns_$previous] * (1 - $rounding)} {
+            error "[entry $path $values $lines g_seg_ns_$point] is below g_seg_ns_$previous = [dict get $values g_seg_ns_$previous], but G cannot fall as VC rises"
+        }
+        if {$self < $g * (1 - $rounding)} {
+            error "[entry $path $values $lines self_seg_ns_$point] is below g_seg_ns_$point = $g, which would need a negative cross conductance"
+        }
+        set previous $point
+    }
+
+    # Self-admittance plus G is 2 gA, which does not depend on VC.  The median
+    # keeps one wrong figure from moving the reference.
+    set sums [lsort -real [lmap point $vc_points_mv {
+        expr {[dict get $values self_seg_ns_$point] + [dict get $values g_seg_ns_$point]}
+    }]]
+    set median [lindex $sums [expr {[llength $sums] / 2}]]
+    foreach point $vc_points_mv {
+        set sum [expr {[dict get $values self_seg_ns_$point] + [dict get $values g_seg_ns_$point]}]
+        if {abs($sum - $median) > $direct_spread * $median} {
+            error [format "%s and g_seg_ns_%s = %s sum to %g nS, %.3f %% %s the median %g nS over VC, but the sum is 2 gA, which VC does not change" \
+                [entry $path $values $lines self_seg_ns_$point] $point [dict get $values g_seg_ns_$point] \
+                $sum [expr {100 * abs($sum - $median) / $median}] [expr {$sum > $median ? "above" : "below"}] $median]
+        }
+    }
 }
 
 proc sizing::corner_kelvin {corner} {
@@ -999,12 +1086,34 @@ proc sizing::main {arguments} {
     # The output files do not change the figures, so the recorded command leaves them out
     set command [string trim "tclsh analysis/sizing.tcl [dict remove $arguments -doc -sizes]"]
 
+    # A run that fails must leave no sizing behind, not even an older one
+    set outputs [list [dict get $options -doc] [dict get $options -sizes]]
+    remove_outputs $outputs
+    if {[catch {size $options $command} passed details]} {
+        remove_outputs $outputs
+        return -options $details $passed
+    }
+    return $passed
+}
+
+proc sizing::remove_outputs {paths} {
+    foreach path $paths {
+        foreach file [list $path $path.part] {
+            if {[catch {file lstat $file status}]} {
+                continue
+            }
+            if {$status(type) eq "directory"} {
+                error "output $file is a folder"
+            }
+            file delete $file
+        }
+    }
+}
+
+proc sizing::size {options command} {
     check_options $options
     set data [load_corners [dict get $options -data] [dict get $options -corners]]
     set result [analyse $data $options]
-
-    write_file [dict get $options -doc] [doc_text $result $command]
-    write_file [dict get $options -sizes] [sizes_text $result $command]
 
     set failed 0
     foreach check [dict get $result checks] {
@@ -1015,8 +1124,22 @@ proc sizing::main {arguments} {
         puts [format "%-4s %-28s %-10s %s at %s" $verdict [dict get $check name] \
             [format %.3f [dict get $check value]] [dict get $check limit] [dict get $check corner]]
     }
+    if {$failed} {
+        puts "wrote no sizing, since $failed [expr {$failed == 1 ? "check" : "checks"}] failed"
+        return 0
+    }
+
+    # Both files are written in full before either takes its name
+    set texts [list [dict get $options -doc] [doc_text $result $command] \
+        [dict get $options -sizes] [sizes_text $result $command]]
+    foreach {path text} $texts {
+        write_file $path.part $text
+    }
+    foreach {path text} $texts {
+        file rename -force $path.part $path
+    }
     puts "wrote [dict get $options -doc] and [dict get $options -sizes]"
-    return [expr {$failed == 0}]
+    return 1
 }
 
 if {[info exists argv0] && [info script] eq $argv0} {

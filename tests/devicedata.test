@@ -37,4 +37,23 @@ test devicedata-1.5 {the comparison catches a factor of 2 in gm/Id} {
     within [expr {2 * [dict get $typical gmid_nfet_per_v]}] [dict get $typical gmid_nfet_per_v] 0.03
 } 0
 
+# The comment on sizing::equation_factor quotes these ratios
+test devicedata-2.1 {the least and greatest G over equation 1 of the seven built corners, 0.77 at ff_70 and 1.37 at ss_0} {
+    set least {}
+    set greatest {}
+    foreach corner {tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70} {
+        set values [device_data $corner]
+        foreach point $sizing::vc_points_mv {
+            set ratio [expr {[dict get $values g_seg_ns_$point] / [sizing::equation_conductance $values [expr {$point / 1000.0}]]}]
+            if {$least eq "" || $ratio < [lindex $least 1]} {
+                set least [list $corner $ratio]
+            }
+            if {$greatest eq "" || $ratio > [lindex $greatest 1]} {
+                set greatest [list $corner $ratio]
+            }
+        }
+    }
+    list [lindex $least 0] [format %.2f [lindex $least 1]] [lindex $greatest 0] [format %.2f [lindex $greatest 1]]
+} {ff_70 0.77 ss_0 1.37}
+
 cleanupTests

@@ -229,6 +229,202 @@ test sizing-4.7 {the command fails on a corner without a file} {
     list $status [regexp {error: device data file .*devicedata_ff_85.txt is missing} $output]
 } {1 1}
 
+# Device data consistency
+
+set edits [file join $cases devicedata_edits]
+
+proc edited {file} {
+    global edits
+    sizing::read_device_data [file join $edits $file]
+}
+
+proc passes {file} {
+    expr {![catch {edited $file}]}
+}
+
+# 66.2899 uA/V2 x 0.42 / 20 = 1.392088 uS/V, so 174.011 nS at 125 mV and
+# 410.666 nS at 1.2 V, where VC is held at VCM - |V_T| = 0.295 V
+test sizing-8.1 {equation 1 for the tt_27 table against the hand figures, below and above the knee} {
+    set values [dict get $data tt_27]
+    set low [sizing::equation_conductance $values 0.125]
+    set high [sizing::equation_conductance $values 1.2]
+    list [format %.3f $low] [format %.3f $high] [format %.4f [expr {[dict get $values g_seg_ns_125] / $low}]]
+} {174.011 410.666 0.9436}
+
+test sizing-8.2 {G at 125 mV a tenth of its value fails and names the file, the line and the value} {
+    set path [file join $edits g125_tenth.txt]
+    string equal [error_of {sizing::read_device_data $path}] \
+        "$path line 9: g_seg_ns_125 = 16.42 is 0.09436 times the 174.01 nS of equation 1 with kp_ua_v2 = 66.2899, vth_v = 0.605 and W/L = 0.42/20 um, outside a factor of 2"
+} 1
+
+test sizing-8.3 {G at 10 mV 2.001 times equation 1 fails and 1.998 times passes} {
+    list [regexp {g10_ratio_2p001.txt line 4: g_seg_ns_10 = 27.86 is 2.001 times the 13.921 nS} \
+            [error_of {edited g10_ratio_2p001.txt}]] \
+        [passes g10_ratio_1p998.txt]
+} {1 1}
+
+test sizing-8.4 {G at 10 mV 0.499 times equation 1 fails and 0.501 times passes} {
+    list [regexp {g10_ratio_0p499.txt line 4: g_seg_ns_10 = 6.95 is 0.4993 times the 13.921 nS} \
+            [error_of {edited g10_ratio_0p499.txt}]] \
+        [passes g10_ratio_0p501.txt]
+} {1 1}
+
+test sizing-8.5 {G falling 0.012 % from 125 to 150 mV fails and 0.006 % passes} {
+    list [regexp {g150_falling.txt line 10: g_seg_ns_150 = 164.18 is below g_seg_ns_125 = 164.2, but G cannot fall} \
+            [error_of {edited g150_falling.txt}]] \
+        [passes g150_level.txt]
+} {1 1}
+
+test sizing-8.6 {a self-admittance 0.012 % below G fails and 0.009 % passes} {
+    list [regexp {self1200_low.txt line 37: self_seg_ns_1200 = 413.37 is below g_seg_ns_1200 = 413.418} \
+            [error_of {edited self1200_low.txt}]] \
+        [passes self1200_level.txt]
+} {1 1}
+
+test sizing-8.7 {self-admittance plus G 0.1004 % off the median fails above and below, 0.0992 % passes} {
+    list [regexp {self125_high.txt line 26: self_seg_ns_125 = 663.469 and g_seg_ns_125 = 164.2 sum to 827.669 nS, 0.100 % above the median 826.839 nS} \
+            [error_of {edited self125_high.txt}]] \
+        [regexp {self125_low.txt line 26: self_seg_ns_125 = 661.809 .* 0.100 % below the median 826.839 nS} \
+            [error_of {edited self125_low.txt}]] \
+        [passes self125_raised.txt] [passes self125_lowered.txt]
+} {1 1 1 1}
+
+test sizing-8.8 {a threshold equal to VCM fails, and 1 mV below it reaches the comparison with equation 1} {
+    list [regexp {vth_at_vcm.txt line 39: vth_v = 0.9 is not below vcm_v = 0.9} [error_of {edited vth_at_vcm.txt}]] \
+        [regexp {vth_below_vcm.txt line 4: g_seg_ns_10 = 13.5593 is 9.74 times the 1.3921 nS} [error_of {edited vth_below_vcm.txt}]]
+} {1 1}
+
+test sizing-8.9 {G of 1e400 fails when read and names the file and the line} {
+    set path [file join $edits g125_overflow.txt]
+    error_of {sizing::read_device_data $path}
+} "[file join $edits g125_overflow.txt] line 9: g_seg_ns_125 = '1e400' is too large for a double"
+
+test sizing-8.10 {a join capacitance of 1e-400 fails when read rather than becoming zero} {
+    regexp {cj_underflow.txt line 76: cj_join_ff = '1e-400' is too small for a double} [error_of {edited cj_underflow.txt}]
+} 1
+
+test sizing-8.11 {numbers past a double fail on either sign, and a denormal or a written zero passes} {
+    list [regexp {too large} [error_of {sizing::number 1e400 x}]] [regexp {too large} [error_of {sizing::number -1e400 x}]] \
+        [regexp {too small} [error_of {sizing::number -1e-400 x}]] [sizing::number 1e-310 x] [sizing::number 0e-400 x]
+} {1 1 1 1e-310 0.0}
+
+# Command runs that fail
+
+# The good tables with tt_27 taken from one edited file
+proc corner_folder {name edit} {
+    global good edits scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob -directory $good devicedata_*.txt] {
+        file copy $path $folder
+    }
+    file copy -force [file join $edits $edit] [file join $folder devicedata_tt_27.txt]
+    return $folder
+}
+
+# Outputs of an earlier run, left where the next run writes
+proc stale_outputs {name} {
+    global scratch
+    set paths [list [file join $scratch $name.md] [file join $scratch $name.tcl]]
+    foreach path $paths {
+        file delete -force $path.part
+        set handle [open $path w]
+        puts $handle "earlier run"
+        close $handle
+    }
+    return $paths
+}
+
+proc left_behind {paths} {
+    set found 0
+    foreach path $paths {
+        incr found [file exists $path]
+        incr found [file exists $path.part]
+    }
+    return $found
+}
+
+test sizing-7.1 {G at 125 mV a tenth of its value stops the command, names the file and the value, and removes earlier outputs} {
+    set folder [corner_folder tenth g125_tenth.txt]
+    lassign [stale_outputs tenth] doc sizes
+    lassign [run_sizing -data $folder -doc $doc -sizes $sizes] status output
+    list $status [string first "error: [file join $folder devicedata_tt_27.txt] line 9: g_seg_ns_125 = 16.42 is 0.09436 times" $output] \
+        [left_behind [list $doc $sizes]]
+} {1 0 0}
+
+test sizing-7.2 {the same without earlier outputs writes none} {
+    set folder [corner_folder tenth_fresh g125_tenth.txt]
+    set doc [file join $scratch tenth_fresh.md]
+    set sizes [file join $scratch tenth_fresh.tcl]
+    file delete -force $doc $sizes
+    lassign [run_sizing -data $folder -doc $doc -sizes $sizes] status output
+    list $status [regexp {g_seg_ns_125 = 16.42} $output] [left_behind [list $doc $sizes]]
+} {1 1 0}
+
+test sizing-7.3 {G of 1e400 stops the command at the file and the line} {
+    set folder [corner_folder overflow g125_overflow.txt]
+    lassign [stale_outputs overflow] doc sizes
+    lassign [run_sizing -data $folder -doc $doc -sizes $sizes] status output
+    list $status [lindex [split $output \n] 0] [left_behind [list $doc $sizes]]
+} [list 1 "error: [file join $scratch overflow devicedata_tt_27.txt] line 9: g_seg_ns_125 = '1e400' is too large for a double" 0]
+
+test sizing-7.4 {a failed sizing check on good data writes no outputs and removes earlier ones} {
+    lassign [stale_outputs failed_check] doc sizes
+    lassign [run_sizing -data $good -a0 1000 -doc $doc -sizes $sizes] status output
+    list $status [regexp {FAIL phase error at integrator A} $output] \
+        [regexp -line {^wrote no sizing, since 1 check failed$} $output] [left_behind [list $doc $sizes]]
+} {1 1 1 0}
+
+test sizing-7.5 {an unknown option removes earlier outputs} {
+    lassign [stale_outputs unknown_option] doc sizes
+    lassign [run_sizing -data $good -gain 10 -doc $doc -sizes $sizes] status output
+    list $status [regexp {error: unknown option -gain} $output] [left_behind [list $doc $sizes]]
+} {1 1 0}
+
+test sizing-7.6 {a sizes file that cannot be written leaves no document either} {
+    lassign [stale_outputs unwritable] doc sizes
+    set blocker [file join $scratch unwritable_folder]
+    file delete -force $blocker
+    close [open $blocker w]
+    set sizes [file join $blocker sizes.tcl]
+    lassign [run_sizing -data $good -doc $doc -sizes $sizes] status output
+    list $status [regexp -line {^error: can.t create directory} $output] [left_behind [list $doc $sizes]]
+} {1 1 0}
+
+test sizing-7.7 {an output path that is a folder fails and the folder is kept} {
+    lassign [stale_outputs folder_output] doc sizes
+    set folder [file join $scratch folder_output_sizes]
+    file delete -force $folder
+    file mkdir $folder
+    close [open [file join $folder kept.txt] w]
+    lassign [run_sizing -data $good -doc $doc -sizes $folder] status output
+    list $status [string first "error: output $folder is a folder" $output] \
+        [file exists [file join $folder kept.txt]] [left_behind [list $doc]]
+} {1 0 1 0}
+
+# The built device data gives the committed document and sizes byte for
+# byte, over earlier outputs.  The document records the command, so it runs
+# from the top with the Makefile's arguments.
+test sizing-7.8 {the built device data gives the committed doc/sizing.md and layout/sizes.tcl} {
+    lassign [stale_outputs built] doc sizes
+    set here [pwd]
+    cd $root
+    set status [catch {exec tclsh analysis/sizing.tcl -data build/analysis -doc $doc -sizes $sizes 2>@1} output]
+    cd $here
+    set same {}
+    foreach {built committed} [list $doc [file join $root doc sizing.md] $sizes [file join $root layout sizes.tcl]] {
+        set texts {}
+        foreach path [list $built $committed] {
+            set handle [open $path rb]
+            lappend texts [read $handle]
+            close $handle
+        }
+        lappend same [string equal {*}$texts]
+    }
+    list $status {*}$same [file exists $doc.part] [file exists $sizes.part]
+} {0 1 1 0 0}
+
 # Phase budget and depth
 
 # phi = 2 x 4.45 / 1000 = 8.9 mrad and sqrt(1 + (9/13)^2) = 1.2163 give 39.31 dB.
