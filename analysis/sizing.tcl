@@ -899,6 +899,8 @@ proc sizing::doc_text {result command} {
     variable noise_allotment_uv
     variable phase_allotment_deg
     variable depth_min_db
+    variable equation_factor
+    variable direct_spread
     set options [dict get $result options]
     set design [dict get $result design]
     set corners [dict get $result corners]
@@ -937,6 +939,8 @@ proc sizing::doc_text {result command} {
         [expr {[dict get $design lw_two] eq "" ? "no value (the direct pair is off)" : [format %.0f [dict get $design lw_two]]}] \
         [expr {[dict get $design g_segment] * 1e9}] ${-vc} [expr {[dict get $design g_equation] * 1e9}] \
         [dict get $design ratio] ${-l_um} $n [dict get $design n_two]]
+    lappend text [format "Every device data file is checked before it is used. At every VC point the swept G of one segment must lie within a factor of %g of equation 1, K' (W/L) min(VC, VCM - |V_T|), with the file's own K' and threshold, so a figure ten times off stops the run with its file and line. G must not fall as VC rises, the self-admittance must not fall below G, and the self-admittance plus G, which is 2 gA, must stay within %g %% of its median over VC. A run that fails any check writes neither this file nor the sizes file." \
+        $equation_factor [expr {100 * $direct_spread}]]
 
     lappend text "## Channel capacitance and the distributed pole"
     lappend text "A long triode channel is a uniform RC line of resistance R and capacitance Cp. Its transfer admittance to a virtual ground is y21 = (1/R) sqrt(sRCp) / sinh(sqrt(sRCp)) = 1/R - s Cp / 6 + 7 s^2 R Cp^2 / 360 - ... (equation 2), so the integrator gains a lag pole at wp = 6 / (R Cp) and wp / w0 = 6 C / Cp (equation 3)."
@@ -1075,7 +1079,7 @@ proc sizing::main {arguments} {
         error "usage: tclsh analysis/sizing.tcl ?-data DIR? ?-doc FILE? ?-sizes FILE? ?-a0 A0? ?-fu_hz HZ? ?-beta B? ?-vc V? ?-c_pf PF? ?-f0_hz HZ? ?-w_um UM? ?-l_um UM? ?-qp QP? ?-mim_side_um UM? ?-corners LIST?"
     }
     set options [dict merge $defaults $arguments]
-    foreach {name path} {-data build/analysis -doc doc/sizing.md -sizes layout/sizes.tcl} {
+    foreach {name path} {-data build/analysis -doc build/analysis/sizing.md -sizes build/analysis/sizes.tcl} {
         if {[dict get $options $name] eq ""} {
             dict set options $name [file join $root $path]
         }

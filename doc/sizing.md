@@ -19,6 +19,8 @@ A triode device with no drain-source voltage conducts g = K' (W/L) (V_SG - |V_T|
 
 With the data's K' = 56.6 uA/V2 at tt, 27 C, 100 Hz and 20 pF need G = 12.566 nS, so equation 1 gives L/W = 563 for the quad at VC = 0.125 V. A two-transistor resistor of the same G with its gate on VSS has the direct pair's overdrive VCM - |V_T| = 0.391 V and needs L/W = 1761. The sweep of one segment gives 163.8 nS at VC = 0.125 V, where equation 1 gives 148.6 nS, that is 13.04 segments of 20 um, rounded to 13. The two-transistor resistor needs 33 segments.
 
+Every device data file is checked before it is used. At every VC point the swept G of one segment must lie within a factor of 2 of equation 1, K' (W/L) min(VC, VCM - |V_T|), with the file's own K' and threshold, so a figure ten times off stops the run with its file and line. G must not fall as VC rises, the self-admittance must not fall below G, and the self-admittance plus G, which is 2 gA, must stay within 0.1 % of its median over VC. A run that fails any check writes neither this file nor the sizes file.
+
 ## Channel capacitance and the distributed pole
 
 A long triode channel is a uniform RC line of resistance R and capacitance Cp. Its transfer admittance to a virtual ground is y21 = (1/R) sqrt(sRCp) / sinh(sqrt(sRCp)) = 1/R - s Cp / 6 + 7 s^2 R Cp^2 / 360 - ... (equation 2), so the integrator gains a lag pole at wp = 6 / (R Cp) and wp / w0 = 6 C / Cp (equation 3).
