@@ -62,6 +62,9 @@ namespace eval lsf {
     variable lvt_width_min 0.42        ;# diff/tap.2, narrowest bin
     variable lvt_length_max 20.0       ;# longest bin
 
+    # Latch-up
+    variable latchup_reach 15.0        ;# LU.3, p+ diffusion to the centre of an n-tap contact
+
     # Files written by this run
     variable written {}
 }
@@ -93,13 +96,13 @@ proc lsf::check_number {generator name value args} {
     set unit [dict get $options -unit]
     set shown [expr {$unit eq "" ? $value : "$value $unit"}]
 
-    # Tcl reads inf and nan as doubles
-    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-        error "$generator: $name = '$value' is not a number"
+    # Sizes are plain decimals only, because Tcl would also take 0x1A as 26, 013 as 11, inf and nan
+    if {![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$} $value]} {
+        error "$generator: $name = '$value' is not a number in plain decimal form"
     }
 
     if {[dict get $options -integer]} {
-        if {$value != floor($value)} {
+        if {![string is digit [string trimleft $value -]]} {
             error "$generator: $name = $value is not an integer"
         }
     } elseif {![lsf::on_grid $value]} {

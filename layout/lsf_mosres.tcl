@@ -1,17 +1,41 @@
 # Series pfet_01v8_lvt resistor on one diffusion strip
 
+# Rows from the bottom of the cell up to the strip, which the width does not move
+
+proc lsf::mosres_rows {} {
+    namespace upvar ::lsf licon_size contact diff_contact_enclosure enclosure \
+        diff_space diff_space nwell_enclose_ntap well_ntap
+    set tap_bottom $well_ntap
+    set tap_contact_bottom [expr {$tap_bottom + $enclosure}]
+    set tap_contact_top [expr {$tap_contact_bottom + $contact}]
+    set tap_top [expr {$tap_contact_top + $enclosure}]
+    return [dict create tap_bottom $tap_bottom tap_contact_bottom $tap_contact_bottom \
+        tap_contact_top $tap_contact_top tap_top $tap_top strip_bottom [expr {$tap_top + $diff_space}]]
+}
+
+# The n-tap is below the strip only, so LU.3 bounds the width
+
+proc lsf::mosres_width_max {} {
+    variable latchup_reach
+    set rows [lsf::mosres_rows]
+    dict with rows {
+        set centre [expr {($tap_contact_bottom + $tap_contact_top) / 2.0}]
+        return [lsf::grid_round [expr {$latchup_reach - ($strip_bottom - $centre)}]]
+    }
+}
+
 proc lsf::mosres_check {generator given} {
     set values [lsf::parameters $generator $given {w l n}]
 
+    set width_max [lsf::mosres_width_max]
     lsf::check_number $generator W [dict get $values w] -unit um \
-        -min $lsf::lvt_width_min -min_reason "$lsf::lvt_width_min um narrowest model bin"
+        -min $lsf::lvt_width_min -min_reason "$lsf::lvt_width_min um narrowest model bin" \
+        -max $width_max -max_reason "[format %g $width_max] um widest strip within [format %g $lsf::latchup_reach] um of its n-tap contacts (LU.3)"
     lsf::check_number $generator L [dict get $values l] -unit um \
         -min $lsf::lvt_length_min -min_reason "$lsf::lvt_length_min um shortest lvt gate (poly.1b)" \
         -max $lsf::lvt_length_max -max_reason "[lsf::name_number $lsf::lvt_length_max] um longest model bin"
     lsf::check_number $generator N [dict get $values n] -integer 1 \
         -min 1 -min_reason "minimum of 1 segment"
-
-    dict set values n [expr {int([dict get $values n])}]
     return $values
 }
 
@@ -39,7 +63,7 @@ proc lsf_mosres {given folder} {
         poly_contact_pdiff_space pc_pdiff_space \
         li_contact_enclosure li_enclosure li_space li_space \
         mcon_size mcon_size mcon_space mcon_space \
-        diff_space diff_space nwell_enclose_pdiff well_pdiff nwell_enclose_ntap well_ntap
+        nwell_enclose_pdiff well_pdiff
 
     lsf::new_cell $cell $folder
 
@@ -52,9 +76,8 @@ proc lsf_mosres {given folder} {
     set cell_right [expr {$strip_right + $well_pdiff}]
 
     # Rows along y
-    set tap_bottom $well_ntap
-    set tap_top [expr {$tap_bottom + $contact + 2 * $diff_enclosure}]
-    set strip_bottom [expr {$tap_top + $diff_space}]
+    set rows [lsf::mosres_rows]
+    dict with rows {}
     set strip_top [expr {$strip_bottom + $width}]
     set contact_bottom [expr {$strip_bottom + $diff_enclosure}]
     set contact_top [expr {$strip_top - $diff_enclosure}]
@@ -88,8 +111,6 @@ proc lsf_mosres {given folder} {
     set g_pad [lsf::contact_stack pc $g_left $gate_contact_bottom [expr {$g_left + $contact}] $gate_contact_top all all]
 
     # The tap runs the whole strip, because LU.3 wants every p+ diffusion within 15 um of an n-tap
-    set tap_contact_bottom [expr {$tap_bottom + $diff_enclosure}]
-    set tap_contact_top [expr {$tap_contact_bottom + $contact}]
     set tap_contact_left [expr {$strip_left + $tap_enclosure}]
     set tap_contact_right [expr {$strip_right - $tap_enclosure}]
     lsf::paint_box nsd $strip_left $tap_bottom $strip_right $tap_top

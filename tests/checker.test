@@ -187,4 +187,8 @@ test ring-1.5 {the smallest box, one grid step square, is drawn} {
     list $status [file exists [file join $folder lsf_guardring_w0p005_h0p005.mag]]
 } {0 1}
 
+test ring-1.6 {a hexadecimal width is refused} {
+    refused lsf_guardring {width 0x0A height 10} {error: .*width = '0x0A' is not a number in plain decimal form}
+} {1 1 0}
+
 cleanupTests
