@@ -1,6 +1,7 @@
 # lynslowfilter: layouts, benches, tests and sign-off
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF = signoff run signoff/notch.toml
@@ -49,9 +50,13 @@ build/mag/$(RING).mag: layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_gua
 	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/lsf_guardring.out 2>&1 \
 	    || { cat build/mag/lsf_guardring.out; exit 1; }
 
+# A failed run leaves no table behind, not even the one of an earlier run
 bench-quad:
 	@mkdir -p build/bench
-	tclsh bench/run.tcl bench/quad.sp build/bench/quad_tt_27 > build/bench/quad_tt_27.txt
+	@rm -f build/bench/quad_tt_27.txt build/bench/quad_tt_27.txt.part
+	tclsh bench/run.tcl bench/quad.sp build/bench/quad_tt_27 > build/bench/quad_tt_27.txt.part \
+	    || { rm -f build/bench/quad_tt_27.txt.part; exit 1; }
+	mv build/bench/quad_tt_27.txt.part build/bench/quad_tt_27.txt
 	@cat build/bench/quad_tt_27.txt
 
 devicedata: $(DEVICEDATA)
