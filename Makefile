@@ -61,10 +61,11 @@ bench-quad:
 
 devicedata: $(DEVICEDATA)
 
-# A failed run leaves no table behind
+# A failed run leaves no table behind, not even the one of an earlier run
 build/analysis/devicedata_%.txt: analysis/devicedata.sp bench/run.tcl netlist/lsf_quad_w0p42_l20_n1.spice netlist/lsf_mosres_w0p42_l20_n1.spice
 	@mkdir -p build/analysis
-	tclsh bench/run.tcl $< build/analysis/devicedata_$* $(corner_$*) > $@.part
+	@rm -f $@ $@.part
+	tclsh bench/run.tcl $< build/analysis/devicedata_$* $(corner_$*) > $@.part || { rm -f $@.part; exit 1; }
 	mv $@.part $@
 
 # signoff compares the committed copies with the ones built here
@@ -82,7 +83,9 @@ integrator: $(INTEGRATOR)
 
 build/analysis/integrator_%.txt: bench/integrator.sp bench/run.tcl layout/sizes.tcl
 	@mkdir -p build/analysis
-	tclsh bench/run.tcl $< build/analysis/integrator_$* $(corner_$*) -params "ccomp_ff=$(CCOMP_FF)" > $@.part
+	@rm -f $@ $@.part
+	tclsh bench/run.tcl $< build/analysis/integrator_$* $(corner_$*) -params "ccomp_ff=$(CCOMP_FF)" > $@.part \
+	    || { rm -f $@.part; exit 1; }
 	mv $@.part $@
 
 # Every cell that carries a guard ring or a dummy ring

@@ -168,7 +168,7 @@ proc make_copy {name} {
     set copy [file join $scratch make_$name]
     file delete -force $copy
     file mkdir [file join $copy layout]
-    file copy [file join $root Makefile] [file join $root bench] [file join $root netlist] $copy
+    file copy [file join $root Makefile] [file join $root bench] [file join $root netlist] [file join $root analysis] $copy
     file copy [file join $root layout sizes.tcl] [file join $copy layout]
     return $copy
 }
@@ -196,6 +196,25 @@ test run-4.2 {a failed make bench-quad leaves no table, not even an earlier one}
 vinp inp 0}} $text]
     close $handle
     set status [catch {exec make -s -C $copy bench-quad 2>@1} output]
+    list $status [glob -nocomplain -tails -directory [file dirname $table] *.txt*]
+} {1 {}}
+
+test run-4.3 {a failed device-data run leaves no table, not even an earlier one} {
+    set copy [make_copy devicedata]
+    set table [file join $copy build analysis devicedata_tt_27.txt]
+    file mkdir [file dirname $table]
+    set handle [open $table w]
+    puts $handle "vcm_v = 0.9"
+    close $handle
+    after 1000
+    set deck [file join $copy analysis devicedata.sp]
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    set handle [open $deck w]
+    puts -nonewline $handle [string map {.control ".include lsf_nothing.spice\n.control"} $text]
+    close $handle
+    set status [catch {exec make -s -C $copy build/analysis/devicedata_tt_27.txt 2>@1} output]
     list $status [glob -nocomplain -tails -directory [file dirname $table] *.txt*]
 } {1 {}}
 

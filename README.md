@@ -39,12 +39,14 @@ The library builds the quads of 13, 9 and 1 segments of W = 0.42 um, L = 20 um, 
     LSF_GENERATOR=lsf_quad LSF_PARAMS="w 0.42 l 20 n 13" LSF_OUTDIR=build/mag \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/make_cell.tcl
 
-A parameter outside the kit's limits stops the generator with a message that names it, and no `.mag` is left behind.
+Sizes are written as plain decimals (0.42, 20, 13). W is at most 14.585 um, because the strip's n-tap runs along one side only and LU.3 keeps every p+ diffusion within 15 um of a tap contact. A parameter outside the kit's limits, or not written as a plain decimal, stops the generator with a message that names it, and no `.mag` is left behind.
 
 ## Benches
 
 A bench runs outside signoff at any corner:
 
     tclsh bench/run.tcl bench/quad.sp build/bench/quad_ss_0 -process ss -temp 0 -res high -cap high
+
+`-process` takes a section of the kit's combined library, and `-res` and `-cap` a pair that the kit has (typ/typ, high/high, high/low, low/high, low/low). Every option is checked before the run folder is made. A figure is a line `name = value` of the ngspice log, and a value that is not one plain real number (a complex pair, `nan`, trailing text) fails the run with the figure's name. A failed run prints no figures and leaves the ngspice logs in its run folder.
 
 The design is described in `doc/`: the quad (`doc/quad.md`), the hand sizing (`doc/sizing.md`, generated), the capacitor array and guard rings (`doc/capmim.md`) and the OTA requirements (`doc/ota.md`). The design review's findings with the state of their tests are in `doc/design_review.rst`.
