@@ -194,3 +194,67 @@ The layout work changed the capacitor array to 12 units of 28.7 um a capacitor, 
      - None needed: for example ``Gin`` and ``G21`` at 17 segments, ``G12`` at 13 and 10-unit capacitors give 104.9 Hz with the symmetry kept.
      - The band-reject pair of the next release.
      - open (``lsf:next:band_reject_pair``)
+
+Probe of the layout checks and the tools
+----------------------------------------
+
+Small changes were planted in a copy of the design, and our own tools were used as a new user would use them. Each case below passed every check before it was mended. The faults are run by ``signoff run signoff/notch.toml --only faults``, and the tests by ``make tests``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - P-1
+     - A quad's ``VSS`` label moved 3 um off the p-tap ring, onto no paint. The checker, DRC and LVS pass, because the quad's schematic has no device on ``VDD`` or ``VSS`` and LVS compares two empty nets.
+     - high
+     - The layout checker traces the net from every ``VSS`` and ``VDD`` label in Magic, and the whole p-tap ring, or the whole n-well ring with its n+ tap, must lie on it.
+     - The ``floating_vss_label`` fault. ``chk-1.6`` to ``chk-1.11`` in ``tests/checker.test`` (label on no paint, ring without contacts, no label, swapped labels, a second label on its own pad, a stray island of tap).
+     - built, caught
+   * - P-2
+     - The p-tap ring drawn without its licon contacts, so its labelled metal1 never reaches the tap. The checker, DRC and LVS pass.
+     - high
+     - As P-1.
+     - The ``ptap_ring_no_licon`` fault and ``chk-1.7``.
+     - built, caught
+   * - P-3
+     - One dummy of the array drawn 20 by 28.7 um about its centre. The checker looked at unit centres only, and DRC and LVS pass.
+     - medium
+     - The array declares its unit side (``lsf_unit_side``), and the checker requires every unit, dummies included, to fill exactly that square.
+     - The ``narrow_dummy`` fault. ``chk-2.9`` (2 um wide), ``chk-2.10`` (0.01 um narrow), ``chk-2.12`` (a notch inside the outline) and ``chk-2.11`` (no side property).
+     - built, caught
+   * - P-4
+     - One C1P unit drawn as a 28.4 um square puts C1P 0.17 % low. LVS allows 1 %, and the ``capmim`` bench reports ``capmim_c1_pair`` missed, but every row of our own was a stretch row, which gates nothing.
+     - high
+     - Every row of our own is binding now. Each guards a figure that the design builds on, and none is information only (MOS-resistor quad, Rows, and Capacitor array and guard rings, Rows).
+     - The ``short_c1p_unit`` fault fails ``capmim_c1_pair`` at -0.172 % at ff 0 C, against 0.173 % by hand. The checker fails it too.
+     - built, caught
+   * - P-5
+     - ``bench/run.tcl`` read a complex figure (``0.000000e+00,1.000000e+02``) as its real part and exited 0.
+     - medium
+     - Every ``name = value`` line of the log must hold one finite plain real number, with only a measure's position after it, or the run fails with the figure's name. A name printed twice with different numbers fails too.
+     - ``run-1.2`` to ``run-1.10`` and ``run-2.*`` in ``tests/run.test``. ngspice's ``echo`` of ``$&vector`` prints only the real part of a complex vector, so the log cannot show it (``run-1.11``, a listed miss).
+     - built; echo of a complex vector a listed miss
+   * - P-6
+     - The generators drew W = 1000 um and W = ``0x1A``, which Tcl reads as hex 26.
+     - medium
+     - Sizes must be plain decimals. W is bounded at 14.585 um by LU.3, because the strip's n-tap runs along one side. The kit's continuous models bin ``pfet_01v8_lvt`` up to 1010 um, not 100 um, so LU.3 is the tighter limit.
+     - ``gen-1.10`` to ``gen-1.18``, ``gen-2.2`` and ``gen-3.*`` in ``tests/layout.test``, ``ring-1.6`` in ``tests/checker.test``.
+     - built, passing
+   * - P-7
+     - ``-process nokit`` left an empty run folder, ``make bench-quad`` left a 0-byte table after a failed run, and the Makefile's ``PDK_ROOT`` default did not reach the recipes.
+     - low
+     - Every option of ``bench/run.tcl`` is checked against the kit before the folder is made. Each table rule writes a ``.part`` file, moves it into place only on success and removes the old table first. The default is exported.
+     - ``run-3.1`` to ``run-3.9`` and ``run-4.1`` to ``run-4.3`` in ``tests/run.test``.
+     - built, passing
+   * - P-8
+     - ``g_seg_ns_125 = 16.42`` instead of 164.2 gave a ``sizes.tcl`` with every quad at one segment and a ``sizing.md``, written before the run failed. ``1e400`` stopped late, naming neither the file nor the line.
+     - high
+     - Each device data file is checked when read: G within a factor of 2 of equation 1 at every VC point, G never falling with VC, the self-admittance never below G, and 2 gA flat over VC. A number past a double is refused with its file and line, and a failed run writes no output and removes older ones.
+     - ``sizing-7.1`` to ``sizing-7.8`` and ``sizing-8.1`` to ``sizing-8.11`` in ``tests/sizing.test``, ``devicedata-2.1`` in ``tests/devicedata.test``.
+     - built, passing

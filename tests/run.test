@@ -77,6 +77,13 @@ test run-1.10 {a value printed under a name that is no figure name fails} {
 
 # The log reader alone, on lines as ngspice writes them
 
+# ngspice's echo of $&vector shows only the real part of a complex vector, so the log
+# holds one plain number and the runner cannot tell
+test run-1.11 {a complex vector echoed with $& fails and names its figure} {
+    lassign [run_result [file join $root tests cases run_complex_echo.sp] [file join $runs complex_echo]] status output
+    list $status [regexp {error: .*gain} $output]
+} {1 1}
+
 test run-2.1 {measure positions and ngspice's own lines are passed over} {
     read_figures "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 g_max_ns            =  3.215459e+01 at=  1.150000e+00
