@@ -403,7 +403,9 @@ proc check::ring_net {cell name rects core groups port} {
             set clean 0
             continue
         }
+        # A zero timestamp keeps Magic from calling the saved selection out of date
         set path [file join $scratch net_[incr selections]]
+        cellname timestamp __SELECT__ 0
         select save $path
         lassign [check::saved_rects $path.mag] net
         select clear
