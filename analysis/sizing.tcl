@@ -14,8 +14,8 @@ namespace eval sizing {
     variable table_l_um 20.0
 
     # G of a table segment must lie within this factor of equation 1 either
-    # way.  The seven ngspice corners run from 0.77 of it (ff_70, at the knee)
-    # to 1.37 (ss_0, at 10 mV), and a figure ten times off falls far outside.
+    # way.  The seven corners of make devicedata run from 0.77 of it (ff_70, at
+    # the knee) to 1.37 (ss_0, at 10 mV), and a figure ten times off falls far outside.
     variable equation_factor 2.0
 
     # Six-digit figures and the solver's noise stay well inside these
@@ -162,16 +162,16 @@ proc sizing::read_device_data {path} {
     }
     foreach name $positive {
         if {[dict get $values $name] <= 0} {
-            error "$path: $name = [dict get $values $name] must be above zero"
+            error "[entry $path $values $lines $name] must be above zero"
         }
     }
     foreach name {cj_join_ff mim_ff_um} {
         if {[dict get $values $name] < 0} {
-            error "$path: $name = [dict get $values $name] must not be negative"
+            error "[entry $path $values $lines $name] must not be negative"
         }
     }
     if {[dict get $values vcm_v] >= [dict get $values vdd_v]} {
-        error "$path: vcm_v = [dict get $values vcm_v] is not below vdd_v = [dict get $values vdd_v]"
+        error "[entry $path $values $lines vcm_v] is not below vdd_v = [dict get $values vdd_v]"
     }
     check_device_data $path $values $lines
     return $values

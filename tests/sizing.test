@@ -213,13 +213,13 @@ test sizing-4.8 {device data with the gate part alone fails and names the well p
 } 1
 
 test sizing-4.9 {a well part of zero fails and 1e-6 fF/um2 passes} {
-    list [regexp {cwell_direct_ff_um2 = 0.0 must be above zero} \
+    list [regexp {line \d+: cwell_direct_ff_um2 = 0.0 must be above zero} \
             [error_of {sizing::read_device_data [with_value cwell_direct_ff_um2 0 well_zero.txt]}]] \
         [expr {[dict get [sizing::read_device_data [with_value cwell_direct_ff_um2 1e-6 well_tiny.txt]] cwell_direct_ff_um2] == 1e-6}]
 } {1 1}
 
 test sizing-4.10 {a negative well part of the cross device fails} {
-    regexp {cwell_cross_ff_um2_1200 = -0.001 must be above zero} \
+    regexp {line \d+: cwell_cross_ff_um2_1200 = -0.001 must be above zero} \
         [error_of {sizing::read_device_data [with_value cwell_cross_ff_um2_1200 -0.001 well_negative.txt]}]
 } 1
 

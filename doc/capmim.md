@@ -39,7 +39,7 @@ On the extracted array every ratio is 1 and every pair mismatch is under 0.0013 
 
 ### Rows
 
-Seven rows of our own in `signoff/notch.toml` hold the extracted array at the six locked corners, and all of them are binding. The ratios and pair matching set where the notch's zeros sit against its poles and how well the two halves cancel, and the couplings act in parallel with the quads and take a share of the phase budget at integrator A. A unit drawn 0.3 um short in C1P moves C1P 0.17 % off C1N and fails `capmim_c1_pair` (the fault `short_c1p_unit`).
+Seven rows of our own in `signoff/notch.toml` hold the extracted array at the six locked corners, and all of them are binding. The ratios and pair matching set where the notch's zeros sit against its poles and how well the two halves cancel, and the couplings act in parallel with the quads and take a share of the phase budget at integrator A. One C1P unit drawn as a 28.4 um square moves C1P 0.172 % below C1N at ff 0 C, against 0.173 % by hand, and fails `capmim_c1_pair` (the fault `short_c1p_unit`, `signoff run signoff/notch.toml --only faults`).
 
 | row | figure | limit | what it guards |
 | --- | --- | --- | --- |
@@ -71,15 +71,15 @@ The biquad's four quads take 11,046 um2 against their allotment of 20,000 um2.
 
 For the array it checks that every unit, dummies included, is a full square of the declared side, and that every position of the declared array holds a unit on the declared pitch, the ring included. Any failure prints one line naming the cell and the ring, for example `error: lsf_quad_w0p42_l20_n13: p-tap guard ring is not closed`, and the run fails. A missing or unreadable layout or a missing property fails too.
 
-These planted faults guard the rings and the array. DRC and LVS pass the ones marked checker, so only the layout checker catches them (`signoff run signoff/notch.toml --only faults`).
+These planted faults guard the rings and the array (`signoff run signoff/notch.toml --only faults`). In copies with each fault applied, `signoff run signoff/notch.toml --only drc,lvs` passes DRC and LVS for the ones caught by the checker alone.
 
 | fault | planted change | caught by |
 | --- | --- | --- |
-| `no_guard_ring` | the quad's guard rings left out | checker |
-| `ptap_ring_gap` | a 1 um gap in the p-tap ring, still one piece of `VSS` | checker |
-| `floating_vss_label` | the `VSS` label 3 um below the p-tap ring, on no paint | checker |
-| `ptap_ring_no_licon` | the p-tap ring without its licon contacts | checker |
+| `no_guard_ring` | the quad's guard rings left out | checker, and LVS of the quad, whose `VDD` and `VSS` ports lose their labels |
+| `ptap_ring_gap` | a 1 um gap in the p-tap ring, still one piece of `VSS` | checker alone |
+| `floating_vss_label` | the `VSS` label 3 um below the p-tap ring, on no paint | checker alone |
+| `ptap_ring_no_licon` | the p-tap ring without its licon contacts | checker alone |
 | `merged_ring_well` | the quad's well merged into the n-well ring | LVS of the quad, which sees `W` and `VDD` shorted |
-| `no_dummy_ring` | the dummy ring left out of the array, whose shorted dummies drop out of LVS | checker |
-| `narrow_dummy` | one dummy drawn 20 um wide about its centre | checker |
-| `short_c1p_unit` | one C1P unit drawn 28.4 um wide | row `capmim_c1_pair`, and the checker |
+| `no_dummy_ring` | the dummy ring left out of the array, whose shorted dummies drop out of LVS | checker alone |
+| `narrow_dummy` | one dummy drawn 20 um wide about its centre | checker alone |
+| `short_c1p_unit` | one C1P unit drawn as a 28.4 um square | row `capmim_c1_pair`, and the checker |
