@@ -13,6 +13,8 @@ SEGMENTS = $(SIZED) 1
 QUADS = $(foreach n,$(SEGMENTS),build/mag/lsf_quad_w0p42_l20_n$(n).mag)
 CAPMIM = lsf_capmim_c6_u12_s28p7
 RING = lsf_guardring_w10_h10
+DIFFPAIR = lsf_diffpair_w5_l4_f4
+MIRRORS = lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2
 
 CORNERS = tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70
 corner_tt_27 = -process tt -temp 27
@@ -29,7 +31,8 @@ INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt
 
 all: layout bench-quad
 
-layout: $(QUADS) build/mag/$(CAPMIM).mag build/mag/$(RING).mag
+layout: $(QUADS) build/mag/$(CAPMIM).mag build/mag/$(RING).mag build/mag/$(DIFFPAIR).mag \
+	$(foreach cell,$(MIRRORS),build/mag/$(cell).mag)
 
 # The quad generator writes its resistor subcell too
 build/mag/lsf_quad_w0p42_l20_n%.mag build/mag/lsf_mosres_w0p42_l20_n%.mag: $(GENERATOR) layout/lsf_quad.tcl
@@ -49,6 +52,20 @@ build/mag/$(RING).mag: layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_gua
 	LSF_GENERATOR=lsf_guardring LSF_PARAMS="width 10 height 10" LSF_OUTDIR=build/mag \
 	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/lsf_guardring.out 2>&1 \
 	    || { cat build/mag/lsf_guardring.out; exit 1; }
+
+build/mag/$(DIFFPAIR).mag: layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_diffpair.tcl
+	@mkdir -p build/mag
+	LSF_GENERATOR=lsf_diffpair LSF_PARAMS="w 5 l 4 f 4" LSF_OUTDIR=build/mag \
+	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/lsf_diffpair.out 2>&1 \
+	    || { cat build/mag/lsf_diffpair.out; exit 1; }
+
+build/mag/lsf_mirror_n_w2_l8_a1_b2.mag: MIRROR_PARAMS = type n w 2 l 8 a 1 b 2
+build/mag/lsf_mirror_p_w2_l8_a1_b2.mag: MIRROR_PARAMS = type p w 2 l 8 a 1 b 2
+$(foreach cell,$(MIRRORS),build/mag/$(cell).mag): layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_mirror.tcl
+	@mkdir -p build/mag
+	LSF_GENERATOR=lsf_mirror LSF_PARAMS="$(MIRROR_PARAMS)" LSF_OUTDIR=build/mag \
+	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/$(basename $(@F)).out 2>&1 \
+	    || { cat build/mag/$(basename $(@F)).out; exit 1; }
 
 # A failed run leaves no table behind, not even the one of an earlier run
 bench-quad:

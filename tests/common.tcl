@@ -116,6 +116,14 @@ proc rect_groups {rects} {
 
 # Devices of a cell as Magic extracts them: a list of {model w l}
 proc extracted_devices {cell magdir outdir} {
+    lmap device [extracted_fingers $cell $magdir $outdir] {
+        lassign $device model - - - - w l
+        list $model $w $l
+    }
+}
+
+# Devices of a cell as Magic extracts them, one a gate: a list of {model drain gate source body w l}
+proc extracted_fingers {cell magdir outdir} {
     global root env
     file mkdir $outdir
     set env(LSF_CELL) $cell
@@ -134,9 +142,22 @@ proc extracted_devices {cell magdir outdir} {
     close $handle
     set devices {}
     foreach line [split [string map [list "\n+" " "] $text] \n] {
-        if {[regexp -nocase {^X\S+\s.*\s(sky130_fd_pr__\S+).*\sw=(\S+).*\sl=(\S+)} $line -> model w l]} {
-            lappend devices [list $model $w $l]
+        if {[regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+).*\sw=(\S+).*\sl=(\S+)} $line -> drain gate source body model w l]} {
+            lappend devices [list $model $drain $gate $source $body $w $l]
         }
     }
     return $devices
+}
+
+# Magic's full-rule DRC errors of a cell, which must be reported
+proc drc_errors {cell magdir} {
+    global root env
+    set env(LSF_CELL) $cell
+    set env(LSF_MAGDIR) [file normalize $magdir]
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc [file join $root tests drc_cell.tcl] < /dev/null 2>@1} output]
+    if {$status || ![regexp -line {^drc errors (\d+)$} $output -> count]} {
+        return -code error "DRC of $cell did not run: $output"
+    }
+    return $count
 }

@@ -33,13 +33,15 @@ On a fresh machine, from the top of the repository:
 | `lsf_mosres_wW_lL_nN` | N `pfet_01v8_lvt` segments of W by L um in series on one diffusion strip, in its own n-well | `A B G W` |
 | `lsf_capmim_cC_uU_sS` | C capacitors of U `cap_mim_m3_1` units of S um, common centroid, in a ring of dummy units | `<CAP>_BOT <CAP>_TOP` for each capacitor, `VSS` |
 | `lsf_quad_wW_lL_nN` | four equal `lsf_mosres` in a common-centroid stack, inside a p-tap ring on VSS and an n-well ring on VDD | `INP INN OUTP OUTN GD GC W VDD VSS` |
+| `lsf_diffpair_wW_lL_fF` | two `nfet_01v8_lvt` devices of F fingers of W by L um in one A B B A row, a dummy at each end, on a p-tap strip | `DA DB GA GB S B` |
+| `lsf_mirror_T_wW_lL_aA_bB` | a diode of A fingers and an output of B fingers, `nfet_01v8_lvt` (T = `n`) or `pfet_01v8_lvt` (T = `p`), in one row with a dummy at each end, on its tap strip | `DREF DOUT S B` |
 
-The library builds the quads of 13, 9 and 1 segments of W = 0.42 um, L = 20 um, and the six-capacitor array `lsf_capmim_c6_u12_s28p7` of 12 units of 28.7 um a capacitor. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. `make layout` takes the quads' segment counts from `layout/sizes.tcl`, which the hand analysis writes, and `tests/sizes.test` checks that every chosen quad has its netlist and is signed off. One generator run draws a cell of any size:
+The library builds the quads of 13, 9 and 1 segments of W = 0.42 um, L = 20 um, the six-capacitor array `lsf_capmim_c6_u12_s28p7` of 12 units of 28.7 um a capacitor, the input pair `lsf_diffpair_w5_l4_f4` and the 1:2 mirrors `lsf_mirror_n_w2_l8_a1_b2` and `lsf_mirror_p_w2_l8_a1_b2`. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. `make layout` takes the quads' segment counts from `layout/sizes.tcl`, which the hand analysis writes, and `tests/sizes.test` checks that every chosen quad has its netlist and is signed off. One generator run draws a cell of any size:
 
     LSF_GENERATOR=lsf_quad LSF_PARAMS="w 0.42 l 20 n 13" LSF_OUTDIR=build/mag \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/make_cell.tcl
 
-Sizes are written as plain decimals (0.42, 20, 13). W is at most 14.585 um, because the strip's n-tap runs along one side only and LU.3 keeps every p+ diffusion within 15 um of a tap contact. A parameter outside the kit's limits, or not written as a plain decimal, stops the generator with a message that names it, and no `.mag` is left behind.
+Sizes are written as plain decimals (0.42, 20, 13). W is at most 14.585 um, because the strip's n-tap runs along one side only and LU.3 keeps every p+ diffusion within 15 um of a tap contact. The same holds for the fingers of the input pair and the mirrors, whose tap strip also runs along one side (LU.2 for n+ diffusion). A parameter outside the kit's limits, or not written as a plain decimal, stops the generator with a message that names it, and no `.mag` is left behind.
 
 ## Benches
 
@@ -49,4 +51,4 @@ A bench runs outside signoff at any corner:
 
 `-process` takes a section of the kit's combined library, and `-res` and `-cap` a pair that the kit has (typ/typ, high/high, high/low, low/high, low/low). Every option is checked before the run folder is made. A figure is a line `name = value` of the ngspice log, and a value that is not one plain real number (a complex pair, `nan`, trailing text) fails the run with the figure's name. A failed run prints no figures and leaves the ngspice logs in its run folder.
 
-The design is described in `doc/`: the quad (`doc/quad.md`), the hand sizing (`doc/sizing.md`, generated), the capacitor array and guard rings (`doc/capmim.md`) and the OTA requirements (`doc/ota.md`). The design review's findings with the state of their tests are in `doc/design_review.rst`.
+The design is described in `doc/`: the quad (`doc/quad.md`), the hand sizing (`doc/sizing.md`, generated), the capacitor array and guard rings (`doc/capmim.md`), the input pair (`doc/diffpair.md`), the mirrors (`doc/mirror.md`) and the OTA requirements (`doc/ota.md`). The design review's findings with the state of their tests are in `doc/design_review.rst`.
