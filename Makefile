@@ -16,7 +16,7 @@ RING = lsf_guardring_w10_h10
 DIFFPAIR = lsf_diffpair_w5_l4_f4
 MIRRORS = lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2
 
-CORNERS = tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70
+CORNERS = tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70 sf_0 fs_0
 corner_tt_27 = -process tt -temp 27
 corner_tt_0 = -process tt -temp 0
 corner_tt_70 = -process tt -temp 70
@@ -24,6 +24,8 @@ corner_ss_0 = -process ss -temp 0 -res high -cap high
 corner_ss_70 = -process ss -temp 70 -res high -cap high
 corner_ff_0 = -process ff -temp 0 -res low -cap low
 corner_ff_70 = -process ff -temp 70 -res low -cap low
+corner_sf_0 = -process sf -temp 0
+corner_fs_0 = -process fs -temp 0
 DEVICEDATA = $(foreach corner,$(CORNERS),build/analysis/devicedata_$(corner).txt)
 INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt)
 

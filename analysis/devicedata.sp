@@ -2,18 +2,25 @@
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include ../netlist/lsf_mosres_w0p42_l20_n1.spice
 .include ../netlist/lsf_quad_w0p42_l20_n1.spice
+.include ../netlist/lsf_mosres_w0p42_l20_n13.spice
+.include ../netlist/lsf_quad_w0p42_l20_n13.spice
+.include ../netlist/lsf_mosres_w0p42_l20_n6.spice
+.include ../netlist/lsf_quad_w0p42_l20_n6.spice
 
-.param vdd=1.2 vcm=0.9 vd=0.02 delta=0.01 fprobe=1k
+* The resistor wells sit on vwell, the design's choice, here VCM
+.param vdd=1.2 vcm=0.9 vwell=0.9 vd=0.02 vlarge=0.1 delta=0.01 fprobe=1k
 .param inputwidth=10 inputlength=10 itail=0.5u
 .csparam vdd={vdd}
 .csparam vcm={vcm}
+.csparam vwell={vwell}
+.csparam vlarge={vlarge}
 .csparam vd={vd}
 .csparam delta={delta}
 .csparam fprobe={fprobe}
 .csparam inputwidth={inputwidth}
 .csparam inputlength={inputlength}
 
-vwell well 0 {vdd}
+vwell well 0 {vwell}
 vgd gd 0 0
 vgc gc 0 0.125
 
@@ -23,6 +30,31 @@ vinp inp 0 {vcm+vd/2}
 vinn inn 0 {vcm-vd/2}
 voutp outp 0 {vcm}
 voutn outn 0 {vcm}
+
+* Incremental G of the design's 13 and 6-segment quads at zero and at vlarge
+* of differential input, for the cubic term. The quads are taken whole,
+* because a string of segments bends differently from one segment at the
+* same voltage in the kit's models.
+.subckt incremental gd gc well vcm=0.9 vbias=0 step=0.01
+xlow lowp lown outp outn gd gc well well 0 lsf_quad_w0p42_l20_n13
+vlowp lowp 0 {vcm+(vbias-step)/2}
+vlown lown 0 {vcm-(vbias-step)/2}
+xhigh highp highn houtp houtn gd gc well well 0 lsf_quad_w0p42_l20_n13
+vhighp highp 0 {vcm+(vbias+step)/2}
+vhighn highn 0 {vcm-(vbias+step)/2}
+voutp outp 0 {vcm}
+voutn outn 0 {vcm}
+vhoutp houtp 0 {vcm}
+vhoutn houtn 0 {vcm}
+x6low lowp lown outp6 outn6 gd gc well well 0 lsf_quad_w0p42_l20_n6
+x6high highp highn houtp6 houtn6 gd gc well well 0 lsf_quad_w0p42_l20_n6
+voutp6 outp6 0 {vcm}
+voutn6 outn6 0 {vcm}
+vhoutp6 houtp6 0 {vcm}
+vhoutn6 houtn6 0 {vcm}
+.ends
+xzero gd gc well incremental vcm={vcm} vbias=0
+xlarge gd gc well incremental vcm={vcm} vbias={vlarge}
 
 * Quad self-admittance, outputs moved apart
 xself selfinp selfinn selfoutp selfoutn gd gc well well 0 lsf_quad_w0p42_l20_n1
@@ -37,10 +69,10 @@ vselfoutn selfoutn 0 {vcm-delta}
 xdirect chdirect gdirect chdirect welldirect sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 vchdirect chdirect 0 dc {vcm} ac 1
 vgdirect gdirect 0 0
-vwelldirect welldirect 0 {vdd}
+vwelldirect welldirect 0 {vwell}
 xcross chcross gc chcross wellcross sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 vchcross chcross 0 dc {vcm} ac 1
-vwellcross wellcross 0 {vdd}
+vwellcross wellcross 0 {vwell}
 
 * One join with its extracted geometry
 xjoinleft joinleft gd join well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
@@ -70,6 +102,8 @@ let area = width * length
 let omega = 2 * pi * fprobe
 echo "vcm_v = $&vcm"
 echo "vdd_v = $&vdd"
+echo "vwell_v = $&vwell"
+echo "vlarge_v = $&vlarge"
 
 * Threshold, join and input device
 op
@@ -111,6 +145,17 @@ foreach millivolts 10 25 50 75 100 125 150 175 200 250 300 400 500 600 800 1000 
   let self = 1e9 * (i(vselfoutn) - i(vselfoutp)) / (2 * delta)
   echo "g_seg_ns_$millivolts = $&g"
   echo "self_seg_ns_$millivolts = $&self"
+  foreach segments 13 6
+    if $segments = 13
+      let zero = (i(v.xzero.vhoutp) - i(v.xzero.vhoutn) - i(v.xzero.voutp) + i(v.xzero.voutn)) / 0.02
+      let large = (i(v.xlarge.vhoutp) - i(v.xlarge.vhoutn) - i(v.xlarge.voutp) + i(v.xlarge.voutn)) / 0.02
+    else
+      let zero = (i(v.xzero.vhoutp6) - i(v.xzero.vhoutn6) - i(v.xzero.voutp6) + i(v.xzero.voutn6)) / 0.02
+      let large = (i(v.xlarge.vhoutp6) - i(v.xlarge.vhoutn6) - i(v.xlarge.voutp6) + i(v.xlarge.voutn6)) / 0.02
+    end
+    let bend = 100 * (large / zero - 1)
+    echo "g_bend_n{$segments}_pct_$millivolts = $&bend"
+  end
   if $millivolts = 100
     set g100 = $&g
   end

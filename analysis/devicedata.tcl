@@ -1,6 +1,9 @@
 namespace eval sizing {
     variable vc_points_mv {10 25 50 75 100 125 150 175 200 250 300 400 500 600 800 1000 1200}
-    variable all_corners {tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70}
+    variable all_corners {tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70 sf_0 fs_0}
+
+    # Quads whose incremental G is taken at a large input, for the cubic term
+    variable bend_segments {13 6}
     variable nominal tt_27
     variable table_w_um 0.42
     variable table_l_um 20.0
@@ -39,9 +42,14 @@ proc sizing::finite {value} {
 
 proc sizing::required_names {} {
     variable vc_points_mv
-    set names {vcm_v vdd_v kp_ua_v2 vth_v cch_direct_ff_um2 cwell_direct_ff_um2 cj_join_ff
+    variable bend_segments
+    set names {vcm_v vdd_v vwell_v vlarge_v kp_ua_v2 vth_v cch_direct_ff_um2 cwell_direct_ff_um2 cj_join_ff
         gmid_nfet_per_v nfet_id_ua nfet_w_um nfet_l_um mim_ff_um2 mim_ff_um}
-    foreach prefix {g_seg_ns self_seg_ns cch_cross_ff_um2 cwell_cross_ff_um2} {
+    set prefixes {g_seg_ns self_seg_ns cch_cross_ff_um2 cwell_cross_ff_um2}
+    foreach segments $bend_segments {
+        lappend prefixes g_bend_n${segments}_pct
+    }
+    foreach prefix $prefixes {
         foreach point $vc_points_mv {
             lappend names ${prefix}_$point
         }
@@ -218,10 +226,12 @@ proc sizing::load_corners {folder corners} {
 # Every corner must come from one VCM, since the sizing fixes it
 proc sizing::check_common_mode {data} {
     variable nominal
-    set vcm [dict get $data $nominal vcm_v]
-    dict for {corner values} $data {
-        if {abs([dict get $values vcm_v] - $vcm) > 1e-6} {
-            error "$corner was run at VCM = [dict get $values vcm_v] V and $nominal at $vcm V"
+    foreach {name what} {vcm_v VCM vwell_v {the well voltage} vlarge_v {the large input}} {
+        set expected [dict get $data $nominal $name]
+        dict for {corner values} $data {
+            if {abs([dict get $values $name] - $expected) > 1e-6} {
+                error "$corner was run at $what = [dict get $values $name] V and $nominal at $expected V"
+            }
         }
     }
 }

@@ -24,12 +24,15 @@ namespace eval sizing {
         -l_um 20.0
         -qp 0.7
         -mim_side_um 30.0
+        -g12_n 6
+        -offset_mv 1.0
     }
 }
 
 source [file join [file dirname [info script]] devicedata.tcl]
 source [file join [file dirname [info script]] models.tcl]
 source [file join [file dirname [info script]] compensation.tcl]
+source [file join [file dirname [info script]] linearity.tcl]
 source [file join [file dirname [info script]] document.tcl]
 
 # Limits of the inputs
@@ -75,6 +78,12 @@ proc sizing::size_quads {values options} {
     }
     set nq [expr {max(1, round($n * ${-qp}))}]
 
+    # Integrator A scaled by k = n12 / n, C1 and G12 raised together by 1 / k
+    set n12 ${-g12_n}
+    if {$n12 > $n} {
+        error "G12 of $n12 segments is more than the $n of Gin, so integrator A would swing more, not less"
+    }
+
     # Equation 1 with the kit's K' and the body-biased threshold
     set kp [expr {[dict get $values kp_ua_v2] * 1e-6}]
     set overdrive_direct [expr {[dict get $values vcm_v] - [dict get $values vth_v]}]
@@ -85,7 +94,8 @@ proc sizing::size_quads {values options} {
     # Two-transistor resistor of the same G, gate on VSS
     set n_two [expr {max(1, round([direct_conductance $values ${-w_um} ${-l_um}] / $g_needed))}]
 
-    dict create g_needed $g_needed g_segment $g_one ratio $ratio n $n nq $nq \
+    dict create g_needed $g_needed g_segment $g_one ratio $ratio n $n nq $nq n12 $n12 \
+        k [expr {double($n12) / $n}] \
         qp [expr {double($nq) / $n}] w ${-w_um} l ${-l_um} \
         lw_quad $lw_quad lw_two $lw_two g_equation $g_equation \
         overdrive_direct $overdrive_direct n_two $n_two \
@@ -100,6 +110,8 @@ proc sizing::corner_figures {corner values nominal_values design options} {
     set n [dict get $design n]
     set nq [dict get $design nq]
     set n_two [dict get $design n_two]
+    set n12 [dict get $design n12]
+    set k [dict get $design k]
     set w ${-w_um}
     set l ${-l_um}
     set omega [expr {2 * $pi * ${-f0_hz}}]
@@ -135,18 +147,46 @@ proc sizing::corner_figures {corner values nominal_values design options} {
     set cp_cross [line_capacitance [channel_capacitance $values $vc_lock] $w $l $n $join]
     set cp_residual [expr {$cp_direct - $cp_cross}]
     set residual [expr {-$cp_residual / (6 * $c)}]
+
+    # G12 is k of the length at 1 / k of the conductance, so its lag is
+    # -w0 dCp12 / (6 G12) with G12 = w0 C / k
+    set cp_residual_12 [expr {[line_capacitance [channel_capacitance $values 0.0] $w $l $n12 $join]
+        - [line_capacitance [channel_capacitance $values $vc_lock] $w $l $n12 $join]}]
+    set residual_12 [expr {-$cp_residual_12 * $k / (6 * $c)}]
     lassign [line_pole $values $w $l $n_two] g_two cp_two wp_two
 
     # Phase at integrator A, before compensation
-    set lead [gain_lead [list $self_ratio $self_ratio] ${-a0}]
+    # C1 = C / k, so the lead of the self-admittance against w0 C1 is k of the plan's
+    set lead [expr {$k * [gain_lead [list $self_ratio $self_ratio] ${-a0}]}]
     set lag [bandwidth_lag ${-f0_hz} ${-fu_hz} ${-beta}]
     set phase_a [expr {$lead - $lag + $residual}]
 
     # Feedback factor from the channel capacitance on the virtual ground (Cp / 3 a device)
     set beta_estimate [expr {$c / ($c + 2 * ($cp_direct + $cp_cross) / 3)}]
 
+    # Scaling leaves both noise transfers to the output as they were, and
+    # G12's own noise current grows with its self-admittance
+    set self_12 [expr {$self_segment / $n12}]
     set noise [quad_noise_uv [corner_kelvin $corner] $c $g_lock $g_gq \
-        [expr {2 * $self_quad}] [expr {$self_quad + $self_gq}]]
+        [expr {2 * $self_quad}] [expr {$self_12 + $self_gq}]]
+
+    # Linearity under the 10 Hz signal: Gin carries the input, G12 integrator A
+    variable signal_vpp
+    variable interference_vpp
+    set signal_amplitude [expr {$signal_vpp / 2}]
+    set gq_g12 [expr {double($n12) / $nq}]
+    set vlarge [dict get $values vlarge_v]
+    set shift_in [quad_shift [bend $values $n $vc_lock] $signal_amplitude $vlarge]
+    set shift_12 [quad_shift [bend $values $n12 $vc_lock] [expr {$gq_g12 * $signal_amplitude}] $vlarge]
+    set shift [notch_shift $shift_in $shift_12]
+    set cross [cross_overdrive [dict get $values vcm_v] [dict get $values vth_v] $vc_lock]
+
+    # Swing a side: the quads and integrator A
+    set side [expr {$signal_amplitude / 2}]
+    set interference_side [expr {$interference_vpp / 4}]
+    set sigma [expr {${-offset_mv} * 1e-3}]
+    set need [swing_need $gq_g12 $k $self_ratio $sigma $sigma $side $interference_side]
+    set output_need [output_need $self_ratio $sigma $side]
 
     set gm [expr {[dict get $values gmid_nfet_per_v] * [dict get $values nfet_id_ua] * 1e-6}]
 
@@ -157,7 +197,11 @@ proc sizing::corner_figures {corner values nominal_values design options} {
         wp_hz_quad [expr {$cp_residual != 0 ? 6 * $g_lock / abs($cp_residual) / (2 * $pi) : ""}] \
         cp_two $cp_two wp_w0_two [expr {6 * $c / $cp_two}] \
         wp_hz_two [expr {$wp_two / (2 * $pi)}] \
-        lead $lead lag $lag phase_a $phase_a phase_12 $residual \
+        lead $lead lag $lag phase_a $phase_a phase_12 $residual_12 residual_12 $residual_12 \
+        shift_in $shift_in shift_12 $shift_12 shift $shift cross $cross \
+        swing_ratio [expr {$cross > 0 ? $side / $cross : ""}] \
+        swing_ratio_both [expr {$cross > 0 ? ($side + $interference_side) / $cross : ""}] \
+        need $need output_need $output_need \
         beta_estimate $beta_estimate noise $noise gm $gm
 }
 
@@ -180,6 +224,16 @@ proc sizing::check_options {options} {
     if {[dict get $options -beta] > 1} {
         error "option -beta = [dict get $options -beta] is a feedback factor and cannot exceed 1"
     }
+    set n12 [dict get $options -g12_n]
+    if {![string is digit -strict $n12] || [scan $n12 %d] < 1} {
+        error "option -g12_n = $n12 is not a whole number of segments of one or more"
+    }
+    dict set options -g12_n [scan $n12 %d]
+    set offset [number [dict get $options -offset_mv] "option -offset_mv"]
+    if {$offset <= 0} {
+        error "option -offset_mv = $offset must be above zero"
+    }
+    dict set options -offset_mv $offset
     lassign [check_geometry [dict get $options -w_um] [dict get $options -l_um]] w l
     dict set options -w_um $w
     dict set options -l_um $l
@@ -228,17 +282,19 @@ proc sizing::analyse {data options} {
         dict set corners $corner phase_compensated $phase
         dict set corners $corner depth_uncompensated [depth_db [dict get $figures phase_a] [dict get $figures phase_12] $qp]
         dict set corners $corner depth [depth_db $phase [dict get $figures phase_12] $qp]
+        dict set corners $corner depth_signal [signal_depth_db $phase [dict get $figures phase_12] $qp [dict get $figures shift]]
     }
 
     set checks [concat [range_rows [column $corners bottom] [column $corners top]] \
-        [list [depth_row [column $corners depth]] [phase_row [column $corners phase_compensated]]]]
+        [list [depth_row [column $corners depth]] [phase_row [column $corners phase_compensated]] \
+            [signal_depth_row [column $corners depth_signal]] [swing_row [column $corners swing_ratio]]]]
 
     # Least OTA figures that keep each term within the allotment alone
     set allotment [radians $phase_allotment_deg]
     lassign [pick [column $corners self_ratio] greatest] ratio_corner ratio_value
     lassign [pick [column $corners gm] least] gm_corner gm_value
     set ota [dict create \
-        a0_least [expr {2 * $ratio_value / $allotment}] ratio_corner $ratio_corner \
+        a0_least [expr {2 * [dict get $design k] * $ratio_value / $allotment}] ratio_corner $ratio_corner \
         fu_least [expr {[dict get $options -f0_hz] / ([dict get $options -beta] * $allotment)}] \
         gm_least $gm_value gm_corner $gm_corner \
         miller_f [expr {$gm_value / (2 * $pi * [dict get $options -fu_hz])}]]
@@ -248,7 +304,7 @@ proc sizing::analyse {data options} {
         picks [dict create noise [pick [column $corners noise] greatest] \
             top [pick [column $corners top] least] bottom [pick [column $corners bottom] greatest] \
             depth [pick [column $corners depth] least]] \
-        vcm [dict get $nominal_values vcm_v]
+        vcm [dict get $nominal_values vcm_v] vwell [dict get $nominal_values vwell_v]
 }
 
 # Output files

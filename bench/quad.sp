@@ -7,8 +7,8 @@
 
 xdut inp inn outp outn gd gc well well 0 lsf_quad_w0p42_l20_n13
 
-* Outputs held at VCM, as on a virtual ground
-vwell well 0 {vdd}
+* Outputs held at VCM, as on a virtual ground, and the wells on VCM as in the design
+vwell well 0 {vcm}
 vgd gd 0 0
 vgc gc 0 0.125
 vinp inp 0 dc {vcm+vd/2} sin({vcm} {amplitude/2} {fsig})
