@@ -11,7 +11,7 @@ GENERATOR = layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_mosres.tcl lay
 SIZED = $(shell echo 'set sizes [source layout/sizes.tcl]; puts [lsort -unique [lmap position {Gin G12 G21 GQ} {dict get $$sizes $$position n}]]' | tclsh)
 SEGMENTS = $(SIZED) 1
 QUADS = $(foreach n,$(SEGMENTS),build/mag/lsf_quad_w0p42_l20_n$(n).mag)
-CAPMIM = lsf_capmim_c6_u12_s28p7
+CAPMIM = lsf_capmim_c26_12_12_s28p7
 RING = lsf_guardring_w10_h10
 
 CORNERS = tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70
@@ -40,7 +40,7 @@ build/mag/lsf_quad_w0p42_l20_n%.mag build/mag/lsf_mosres_w0p42_l20_n%.mag: $(GEN
 
 build/mag/$(CAPMIM).mag: layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_capmim.tcl
 	@mkdir -p build/mag
-	LSF_GENERATOR=lsf_capmim LSF_PARAMS="count 6 units 12 side 28.7" LSF_OUTDIR=build/mag \
+	LSF_GENERATOR=lsf_capmim LSF_PARAMS="units {26 12 12} side 28.7" LSF_OUTDIR=build/mag \
 	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/lsf_capmim.out 2>&1 \
 	    || { cat build/mag/lsf_capmim.out; exit 1; }
 

@@ -1,11 +1,11 @@
 * capmim: capacitance, ratios and pair mismatch of the six-capacitor MIM array
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include ../netlist/lsf_capmim_c6_u12_s28p7.spice
+.include ../netlist/lsf_capmim_c26_12_12_s28p7.spice
 
 .param vdd=1.2
 
 xarray c1p_bot c1p_top c1n_bot c1n_top c2p_bot c2p_top c2n_bot c2n_top
-+ cfp_bot cfp_top cfn_bot cfn_top vss lsf_capmim_c6_u12_s28p7
++ cfp_bot cfp_top cfn_bot cfn_top vss lsf_capmim_c26_12_12_s28p7
 
 * Every port on a 0 V source, one raised to 1 V AC at a time
 vc1p_bot c1p_bot 0 dc 0 ac 0
@@ -115,15 +115,15 @@ let c2p_top_ff = ac9.c2p_top_ff
 let c2n_top_ff = ac10.c2n_top_ff
 let cfp_top_ff = ac11.cfp_top_ff
 
-* Ratios of pair sums and mismatch within each pair
-let c2_over_c1 = (c2p_pf + c2n_pf) / (c1p_pf + c1n_pf)
-let cf_over_c1 = (cfp_pf + cfn_pf) / (c1p_pf + c1n_pf)
+* Ratios of pair sums a unit, for C1 of 26 units and C2 and Cf of 12, and mismatch within each pair
+let c2_over_c1_per_unit = ((c2p_pf + c2n_pf) / 12) / ((c1p_pf + c1n_pf) / 26)
+let cf_over_c1_per_unit = ((cfp_pf + cfn_pf) / 12) / ((c1p_pf + c1n_pf) / 26)
 let c1_pair_pct = 200 * (c1p_pf - c1n_pf) / (c1p_pf + c1n_pf)
 let c2_pair_pct = 200 * (c2p_pf - c2n_pf) / (c2p_pf + c2n_pf)
 let cf_pair_pct = 200 * (cfp_pf - cfn_pf) / (cfp_pf + cfn_pf)
 
 print c1p_pf c1n_pf c2p_pf c2n_pf cfp_pf cfn_pf
-print c2_over_c1 cf_over_c1 c1_pair_pct c2_pair_pct cf_pair_pct
+print c2_over_c1_per_unit cf_over_c1_per_unit c1_pair_pct c2_pair_pct cf_pair_pct
 print c1p_top_ff c1n_top_ff c2p_top_ff c2n_top_ff cfp_top_ff cfn_top_ff
 
 * Largest coupling from a driven node to a virtual ground other than its own capacitor's.

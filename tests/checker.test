@@ -157,7 +157,11 @@ test chk-3.8 {one failing cell fails a run of clean ones} {
     list [expr {$status != 0}] [llength [lsearch -all $lines ok:*]] [llength [lsearch -all $lines error:*]]
 } {1 2 1}
 
-# The quads as built
+# The quads and the array as built
+
+test chk-4.0 {the capacitor array carries a complete dummy ring of full units} {
+    checked $built lsf_capmim_c26_12_12_s28p7
+} {0 {ok: lsf_capmim_c26_12_12_s28p7: dummy ring of 44 units complete around a 10 x 10 core}}
 
 test chk-4.1 {the three quads carry closed guard rings} {
     lassign [check_layout $built "lsf_quad_w0p42_l20_n13 lsf_quad_w0p42_l20_n9 lsf_quad_w0p42_l20_n1"] status lines

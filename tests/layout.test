@@ -66,11 +66,11 @@ test gen-1.16 {an N with a leading zero is refused} {
 } {1 1 0}
 
 test gen-1.17 {the capacitor array refuses a hexadecimal unit count} {
-    refused lsf_capmim {count 6 units 0x0C side 28.7} {error: .*units = '0x0C' is not a number in plain decimal form}
+    refused lsf_capmim {units {26 0x0C 12} side 28.7} {error: .*units = '0x0C' is not a number in plain decimal form}
 } {1 1 0}
 
 test gen-1.18 {the capacitor array refuses a hexadecimal side} {
-    refused lsf_capmim {count 6 units 12 side 0x1C} {error: .*side = '0x1C' is not a number in plain decimal form}
+    refused lsf_capmim {units {26 12 12} side 0x1C} {error: .*side = '0x1C' is not a number in plain decimal form}
 } {1 1 0}
 
 test gen-2.1 {the smallest sizes allowed are drawn} {

@@ -1,5 +1,5 @@
-* lsf_capmim_c6_u12_s28p7: six capacitors of 12 cap_mim_m3_1 units of 28.7 um and a ring of 40 dummies
-.subckt lsf_capmim_c6_u12_s28p7 C1P_BOT C1P_TOP C1N_BOT C1N_TOP C2P_BOT C2P_TOP C2N_BOT C2N_TOP CFP_BOT CFP_TOP CFN_BOT CFN_TOP VSS
+* lsf_capmim_c26_12_12_s28p7: cap_mim_m3_1 units of 28.7 um a capacitor (C1 26, C2 12, CF 12) and a ring of 44 dummies, written by netlist/write_capmim.tcl
+.subckt lsf_capmim_c26_12_12_s28p7 C1P_BOT C1P_TOP C1N_BOT C1N_TOP C2P_BOT C2P_TOP C2N_BOT C2N_TOP CFP_BOT CFP_TOP CFN_BOT CFN_TOP VSS
 XC1P_1 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC1P_2 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC1P_3 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
@@ -12,6 +12,20 @@ XC1P_9 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC1P_10 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC1P_11 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC1P_12 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_13 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_14 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_15 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_16 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_17 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_18 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_19 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_20 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_21 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_22 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_23 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_24 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_25 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1P_26 C1P_TOP C1P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC1N_1 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC1N_2 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC1N_3 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
@@ -24,6 +38,20 @@ XC1N_9 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC1N_10 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC1N_11 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC1N_12 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_13 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_14 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_15 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_16 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_17 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_18 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_19 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_20 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_21 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_22 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_23 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_24 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_25 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XC1N_26 C1N_TOP C1N_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC2P_1 C2P_TOP C2P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC2P_2 C2P_TOP C2P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XC2P_3 C2P_TOP C2P_BOT sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
@@ -112,4 +140,8 @@ XDUMMY_37 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XDUMMY_38 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XDUMMY_39 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 XDUMMY_40 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XDUMMY_41 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XDUMMY_42 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XDUMMY_43 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+XDUMMY_44 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 .ends
