@@ -45,7 +45,7 @@ First review
      - medium
      - The area budget is 200,000 um2, inside the 300,000 um2 limit.
      - The area row and an unbounded area goal for ``lsf_capmim``.
-     - Goal built: ``lsf_capmim_c6_u12_s28p7.area_um2`` is 117,802 um2, 1.8 % under its 120,000 um2 allotment (``signoff run signoff/notch.toml``). The area row stays open until ``lsf_notch`` is drawn (``notch:spec:area``).
+     - Goal built: ``lsf_capmim_c26_12_12_s28p7.area_um2`` is 165,926 um2, 38.3 % over its 120,000 um2 allotment since C1 rose to 26 units for the dynamic-range scaling of integrator A (``signoff run signoff/notch.toml``). The area row stays open until ``lsf_notch`` is drawn (``notch:spec:area``).
    * - DR-6
      - Model loading, long transients and six planted faults push CI past its 60 minutes on one core.
      - medium
@@ -157,7 +157,7 @@ The layout work changed the capacitor array to 12 units of 28.7 um a capacitor, 
      - high if present
      - The extracted array was read port by port: the largest such couplings are 5.7 fF (A outputs to B's virtual grounds), 6.2 fF (outputs to A's) and 1.5 fF (inputs to A's), so no change is needed. The ``capmim`` bench now prints them, with rows of 17 fF each (about 0.05 degrees).
      - Rows ``capmim_cpl_aout_vgb``, ``capmim_cpl_out_vga`` and ``capmim_cpl_in_vga`` on the extracted array at six corners.
-     - built, met (5.7, 6.2 and 1.5 fF at tt 0 C, ``signoff sim signoff/notch.toml capmim --corner tt_0``)
+     - built, met (5.2, 4.7 and 5.7 fF on the array with C1 of 26 units at tt 0 C, ``signoff sim signoff/notch.toml capmim --corner tt_0``)
    * - R4-2
      - The top-plate contact strip leaves about 0.12 pF a capacitor of extracted metal4-over-metal3 coupling that the top plate shields in silicon.
      - low
@@ -187,7 +187,7 @@ The layout work changed the capacitor array to 12 units of 28.7 um a capacitor, 
      - low
      - The routing channels between rows were narrowed from 5.5 to 4.4 um, within their metal rules, which brings the array to 117,802 um2.
      - The area goal of ``lsf_capmim``, and the area row of ``lsf_notch``.
-     - met for the array; the area row open (``notch:spec:area``)
+     - exceeded again by the array with C1 of 26 units, at 165,926 um2 (Capacitor array and guard rings, Capacitor array); the area row open (``notch:spec:area``)
    * - R4-7
      - The second notch of the next release must keep even unit counts.
      - low
@@ -232,7 +232,7 @@ Small changes were planted in a copy of the design, and our own tools were used 
      - One C1P unit drawn as a 28.4 um square puts C1P 0.17 % low. LVS allows 1 %, and the ``capmim`` bench reports ``capmim_c1_pair`` missed, but every row of our own was a stretch row, which gates nothing.
      - high
      - Every row of our own is binding now. Each guards a figure that the design builds on, and none is information only (MOS-resistor quad, Rows, and Capacitor array and guard rings, Rows).
-     - The ``short_c1p_unit`` fault fails ``capmim_c1_pair`` at -0.172 % at ff 0 C, against 0.173 % by hand. The checker fails it too.
+     - The ``short_c1p_unit`` fault, now one C1P unit of 28.1 um among 26, fails ``capmim_c1_pair`` at -0.159 % at ff 0 C, against 0.158 % by hand. The checker fails it too.
      - built, caught
    * - P-5
      - ``bench/run.tcl`` read a complex figure (``0.000000e+00,1.000000e+02``) as its real part and exited 0.

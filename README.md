@@ -31,10 +31,10 @@ On a fresh machine, from the top of the repository:
 | cell | contents | ports |
 | --- | --- | --- |
 | `lsf_mosres_wW_lL_nN` | N `pfet_01v8_lvt` segments of W by L um in series on one diffusion strip, in its own n-well | `A B G W` |
-| `lsf_capmim_cC_uU_sS` | C capacitors of U `cap_mim_m3_1` units of S um, common centroid, in a ring of dummy units | `<CAP>_BOT <CAP>_TOP` for each capacitor, `VSS` |
+| `lsf_capmim_cA_B_C_sS` | capacitor pairs of A, B and C `cap_mim_m3_1` units of S um a capacitor, common centroid, in a ring of dummy units | `<CAP>_BOT <CAP>_TOP` for each capacitor, `VSS` |
 | `lsf_quad_wW_lL_nN` | four equal `lsf_mosres` in a common-centroid stack, inside a p-tap ring on VSS and an n-well ring on VDD | `INP INN OUTP OUTN GD GC W VDD VSS` |
 
-The library builds the quads of 13, 9 and 1 segments of W = 0.42 um, L = 20 um, and the six-capacitor array `lsf_capmim_c6_u12_s28p7` of 12 units of 28.7 um a capacitor. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. `make layout` takes the quads' segment counts from `layout/sizes.tcl`, which the hand analysis writes, and `tests/sizes.test` checks that every chosen quad has its netlist and is signed off. One generator run draws a cell of any size:
+The library builds the quads of 13, 9 and 1 segments of W = 0.42 um, L = 20 um, and the six-capacitor array `lsf_capmim_c26_12_12_s28p7` of 28.7 um units, 26 a capacitor for C1 and 12 for C2 and Cf. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. `make layout` takes the quads' segment counts from `layout/sizes.tcl`, which the hand analysis writes, and `tests/sizes.test` checks that every chosen quad has its netlist and is signed off. One generator run draws a cell of any size:
 
     LSF_GENERATOR=lsf_quad LSF_PARAMS="w 0.42 l 20 n 13" LSF_OUTDIR=build/mag \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/make_cell.tcl

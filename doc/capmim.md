@@ -2,11 +2,26 @@
 
 ## Capacitor array
 
-`lsf_capmim_c6_u12_s28p7` holds the biquad's six 20 pF capacitors (C1, C2 and Cf, each a P/N pair) as one array of identical `cap_mim_m3_1` units of 28.7 by 28.7 um. Each capacitor takes 12 units, because an even unit count lets every capacitor share the array's centre exactly. The plan's 11 units of 30 um cannot, since an odd count has no point-symmetric placement in an array without a centre cell. At 2.0 fF/um2 and 0.151 fF/um a unit is 1.665 pF, so a capacitor is 19.98 pF.
+`lsf_capmim_c26_12_12_s28p7` holds the biquad's six capacitors (C1, C2 and Cf, each a P/N pair) as one array of identical `cap_mim_m3_1` units of 28.7 by 28.7 um. Integrator A is scaled for dynamic range by k = 6/13, so C1 is raised by 1/k to 26 units a capacitor while C2 and Cf keep 12. At 2.0 fF/um2 and 0.151 fF/um a unit is 1.665 pF, so C1P and C1N are 43.28 pF each and the other four 19.98 pF. Every count is even, so that each capacitor can be placed point-symmetric about the array's centre.
 
-The core is 6 rows by 12 columns inside a complete ring of 40 dummy units, 8 by 14 positions in all, at a pitch of 30.3 um across and 33.1 um up. Rows pair up about the centre: C1 in rows 1 and 6, C2 in rows 2 and 5 and Cf in rows 3 and 4, counted from the bottom with the ring as row 0. P and N alternate along a row, and the second row of each pair is the first one point-reflected. A linear gradient in either direction then moves every capacitor alike.
+The 100 capacitor units form a 10 by 10 core inside a complete ring of 44 dummy units, 12 by 12 positions in all, at a pitch of 30.3 um across and 33.1 um up. Rows are counted from the bottom with the ring as row 0, and columns from the west. Each of the six capacitors has, for every unit, a unit of its own at the point reflection through the centre, so each capacitor's centroid sits on the centre and a linear gradient in either direction moves every capacitor alike. This puts each half of a pair on the centre by itself, where a P unit with its N partner at the reflection would centre only the two halves together. P and N alternate along a row, so every unit has its partner beside it. C1 is spread over every row, four or six units at a time, on alternate sides:
 
-Every bottom plate (metal3) connects to the driven side and every top plate (metal4 through the MIM contact) to the summing side, so the bottom-plate parasitic loads an OTA output and not a virtual ground. Each row's plates join metal3 and metal4 buses in the 4.4 um channels between rows, and the buses run east to metal2 rails that carry the ports. Both plates of every dummy are tied to `VSS`. The top-plate contact is a 2 um strip down the middle of each unit rather than full coverage, because Magic counts the metal4 over the metal3 plate inside a unit as coupling that the top plate shields in silicon. With the strip the extraction adds about 0.12 pF a capacitor instead of 0.85 pF.
+       d   d   d   d   d   d   d   d   d   d   d   d
+    10 d   C2N C2P C2N C2P C1N C1P C1N C1P C1N C1P d
+     9 d   C1N C1P C1N C1P CfN CfP CfN CfP CfN CfP d
+     8 d   CfN CfP CfN CfP CfN CfP C1N C1P C1N C1P d
+     7 d   C1N C1P C1N C1P C1N C1P C2N C2P C2N C2P d
+     6 d   C2N C2P C2N C2P C1N C1P C1N C1P C1N C1P d
+     5 d   C1P C1N C1P C1N C1P C1N C2P C2N C2P C2N d
+     4 d   C2P C2N C2P C2N C1P C1N C1P C1N C1P C1N d
+     3 d   C1P C1N C1P C1N CfP CfN CfP CfN CfP CfN d
+     2 d   CfP CfN CfP CfN CfP CfN C1P C1N C1P C1N d
+     1 d   C1P C1N C1P C1N C1P C1N C2P C2N C2P C2N d
+       d   d   d   d   d   d   d   d   d   d   d   d
+
+Every bottom plate (metal3) connects to the driven side and every top plate (metal4 through the MIM contact) to the summing side, so the bottom-plate parasitic loads an OTA output and not a virtual ground. A lower row takes P's top plate and N's bottom plate north and the other two south, and an upper row the reverse, so each side of a row carries one metal4 and one metal3 bus for each segment in the 4.4 um channel between rows. A row holds at most two segments, because the west segment's buses run west and the east segment's buses run east, and a third segment would need a second bus of the same layer beside it.
+
+The buses drop to metal2 rails on both sides of the array. The six bottom-plate rails lie next to the array, then the `VSS` ring, then the six top-plate rails, so no bottom-plate rail runs beside a top-plate rail. A net with rails on both sides joins them below the array, each join as far below the array as its rails are beside it, so the joins nest without crossing. The ports are labelled on the east rails. Both plates of every dummy are tied to the `VSS` ring. The top-plate contact is a 2 um strip down the middle of each unit rather than full coverage, because Magic counts the metal4 over the metal3 plate inside a unit as coupling that the top plate shields in silicon. With the strip the extraction adds about 10 fF a unit.
 
 | port | connects |
 | --- | --- |
@@ -18,33 +33,45 @@ Every bottom plate (metal3) connects to the driven side and every top plate (met
 | `CFP_TOP`, `CFN_TOP` | top plates of Cf, to integrator B's virtual grounds |
 | `VSS` | both plates of every dummy |
 
-The generator takes the capacitor count (even), the units per capacitor (even) and the unit side (1 to 30 um on the 5 nm grid) as parameters. It writes the cell properties `lsf_array_rows`, `lsf_array_columns`, `lsf_unit_pitch_x`, `lsf_unit_pitch_y` and `lsf_unit_side`, which the layout checker reads.
+The generator takes the unit counts, one for each capacitor pair and each even (`units {26 12 12}`), and the unit side (1 to 30 um on the 5 nm grid). It chooses the squarest core of an even number of rows and columns, no longer than twice its width, that it can fill with at most two segments a row. The first pair takes an even share of every row of the lower half and one other pair fills the rest of each row, and the upper half is the lower half point-reflected. Of the 40 ways to do this for 26, 12 and 12 units, it keeps the one whose capacitors' second moments about the centre lie nearest the core's own, so a quadratic gradient moves them as nearly alike as the rows allow. Counts that fill whole rows but cannot be spread get one pair a row, so `units {12 12 12}` gives the six-row array of 12 units a capacitor. Counts with neither arrangement are refused. The cell properties `lsf_array_rows`, `lsf_array_columns`, `lsf_unit_pitch_x`, `lsf_unit_pitch_y` and `lsf_unit_side` are read by the layout checker. The netlist is written by `netlist/write_capmim.tcl` from the same planner, and `tests/capmim.test` checks that the committed copy is what it writes.
 
-The array is 444.2 by 265.2 um, 117,802 um2, which is 1.8 % under its allotment of 120,000 um2 (`signoff run signoff/notch.toml`, goal `lsf_capmim_c6_u12_s28p7.area_um2`).
+The array is 400.4 by 414.4 um, 165,926 um2 (`signoff run signoff/notch.toml`, goal `lsf_capmim_c26_12_12_s28p7.area_um2`). That exceeds its allotment of 120,000 um2 by 45,926 um2, or 38.3 %. The 144 unit positions alone take 362.0 by 392.8 um, 142,194 um2, and the rails on three sides and the `VSS` ring add the rest.
 
 ### Bench
 
-`bench/capmim.sp` drives each bottom plate in turn at 1 kHz with every other port at AC ground and reads the current of the top plate. It prints each capacitance (`c1p_pf` to `cfn_pf`), the ratios of the pair sums (`c2_over_c1`, `cf_over_c1`), the pair mismatches (`c1_pair_pct`, `c2_pair_pct`, `cf_pair_pct`) and each top plate's capacitance to every other port (`c1p_top_ff` to `cfn_top_ff`).
+`bench/capmim.sp` drives each bottom plate in turn at 1 kHz with every other port at AC ground and reads the current of the top plate. It prints each capacitance (`c1p_pf` to `cfn_pf`), the ratios of the pair sums a unit (`c2_over_c1_per_unit` is (C2 / 12) / (C1 / 26), and `cf_over_c1_per_unit` likewise), the pair mismatches (`c1_pair_pct`, `c2_pair_pct`, `cf_pair_pct`) and each top plate's capacitance to every other port (`c1p_top_ff` to `cfn_top_ff`).
 
-| run | each capacitor (pF) |
-| --- | --- |
-| schematic, tt, `tclsh bench/run.tcl bench/capmim.sp DIR` | 19.976 |
-| schematic, ss 0 C, `-process ss -temp 0 -res high -cap high` | 22.420 |
-| schematic, ff 0 C, `-process ff -temp 0 -res low -cap low` | 17.662 |
-| schematic, tt, `-res high -cap low` | 17.662 |
-| schematic, tt, `-res low -cap high` | 22.420 |
-| extracted, tt, `signoff sim signoff/notch.toml capmim --corner tt_0` | 20.099 |
+| run | C1P, C1N (pF) | C2 and Cf, each (pF) |
+| --- | --- | --- |
+| schematic, tt, `tclsh bench/run.tcl bench/capmim.sp DIR` | 43.281 | 19.976 |
+| schematic, ss 0 C, `-process ss -temp 0 -res high -cap high` | 48.576 | 22.420 |
+| schematic, ff 0 C, `-process ff -temp 0 -res low -cap low` | 38.267 | 17.662 |
+| schematic, tt, `-res high -cap low` | 38.267 | 17.662 |
+| schematic, tt, `-res low -cap high` | 48.576 | 22.420 |
+| extracted, tt, `signoff sim signoff/notch.toml capmim --corner tt_0` | 43.544 | 20.096 to 20.098 |
 
-On the extracted array every ratio is 1 and every pair mismatch is under 0.0013 % at all six corners (`signoff run signoff/notch.toml`). The top plates see 103.8 to 148.3 fF of other capacitance, and Cf's pair differs most (103.8 against 138.5 fF, 0.17 % of 20 pF).
+On the extracted array (`signoff sim signoff/notch.toml capmim --corner NAME` at each of the six locked corners) the figures do not change with temperature:
+
+| figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| `c2_over_c1_per_unit` | 0.99995 | 0.99995 | 0.99994 |
+| `cf_over_c1_per_unit` | 1.00003 | 1.00002 | 1.00003 |
+| `c1_pair_pct` | 0.00023 % | 0.00020 % | 0.00026 % |
+| `cf_pair_pct` | 0.00075 % | 0.00067 % | 0.00084 % |
+| `cpl_aout_vgb_ff` | 5.22 fF | 5.22 fF | 5.22 fF |
+| `cpl_in_vga_ff` | 5.71 fF | 5.71 fF | 5.71 fF |
+| `cpl_out_vga_ff` | 4.72 fF | 4.72 fF | 4.72 fF |
+
+The top plates see 270.5 to 466.2 fF of other capacitance, mostly from the top-plate rails and joins, which run beside one another and the `VSS` ring around three sides of the array. None of it lies between a driven node and a virtual ground. Cf's pair differs most (299.6 against 270.5 fF, 0.15 % of 20 pF), because `CFN_TOP` is the outermost rail and has a neighbour on one side only.
 
 ### Rows
 
-Seven rows of our own in `signoff/notch.toml` hold the extracted array at the six locked corners, and all of them are binding. The ratios and pair matching set where the notch's zeros sit against its poles and how well the two halves cancel, and the couplings act in parallel with the quads and take a share of the phase budget at integrator A. One C1P unit drawn as a 28.4 um square moves C1P 0.172 % below C1N at ff 0 C, against 0.173 % by hand, and fails `capmim_c1_pair` (the fault `short_c1p_unit`, `signoff run signoff/notch.toml --only faults`).
+Seven rows of our own in `signoff/notch.toml` hold the extracted array at the six locked corners, and all of them are binding. The ratios and pair matching set where the notch's zeros sit against its poles and how well the two halves cancel, and the couplings act in parallel with the quads and take a share of the phase budget at integrator A. One C1P unit drawn as a 28.1 um square moves C1P 0.159 % below C1N at ff 0 C, against 0.158 % by hand, and fails `capmim_c1_pair` (the fault `short_c1p_unit`, `signoff run signoff/notch.toml --only faults`). With 26 units a capacitor, a unit of 28.4 um moves C1P by only 0.08 %, which the row lets pass.
 
 | row | figure | limit | what it guards |
 | --- | --- | --- | --- |
-| `capmim_c2_ratio` | `c2_over_c1` | 0.999 to 1.001 | the pole frequency against the zero |
-| `capmim_cf_ratio` | `cf_over_c1` | 0.999 to 1.001 | the symmetry of the notch |
+| `capmim_c2_ratio` | `c2_over_c1_per_unit` | 0.999 to 1.001 | the pole frequency against the zero |
+| `capmim_cf_ratio` | `cf_over_c1_per_unit` | 0.999 to 1.001 | the symmetry of the notch |
 | `capmim_c1_pair` | `c1_pair_pct` | -0.1 to 0.1 % | C1P against C1N |
 | `capmim_cf_pair` | `cf_pair_pct` | -0.1 to 0.1 % | CFP against CFN |
 | `capmim_cpl_aout_vgb` | `cpl_aout_vgb_ff` | at most 17 fF | coupling in parallel with G12 |
@@ -82,4 +109,4 @@ These planted faults guard the rings and the array (`signoff run signoff/notch.t
 | `merged_ring_well` | the quad's well merged into the n-well ring | LVS of the quad, which sees `W` and `VDD` shorted |
 | `no_dummy_ring` | the dummy ring left out of the array, whose shorted dummies drop out of LVS | checker alone |
 | `narrow_dummy` | one dummy drawn 20 um wide about its centre | checker alone |
-| `short_c1p_unit` | one C1P unit drawn as a 28.4 um square | row `capmim_c1_pair`, and the checker |
+| `short_c1p_unit` | one C1P unit drawn as a 28.1 um square | row `capmim_c1_pair`, and the checker |
