@@ -202,7 +202,7 @@ test capmim-1.11 {counts with no core within 2:1 are refused} {
 } {1 1 0}
 
 # One pair of 2 units has the one core of 2 x 2, here 20 um wide
-test capmim-1.12 {a core of exactly 2:1 is planned and one 0.005 um past it is not} {
+test capmim-1.12 {a core of exactly 2:1 is planned and one with a pitch 0.005 um longer is not} {
     list [lsf::capmim_layout {2} 10 20] [error_of {lsf::capmim_layout {2} 10 20.005}]
 } {{2 2 {{{0 2}}}} {units 2 have no arrangement of at most two segments a row in a core within 2:1}}
 
