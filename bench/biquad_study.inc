@@ -7,23 +7,6 @@ eoutp outp cm sense sumn {-gain / 2}
 eoutn outn cm sense sumn {gain / 2}
 .ends
 
-* Fourteen more units per side make C1 26 units
-.subckt extra_units top bottom
-XU1 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU2 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU3 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU4 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU5 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU6 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU7 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU8 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU9 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU10 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU11 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU12 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU13 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-XU14 top bottom sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-.ends
 
 vdd vdd 0 {vdd}
 vwell well 0 {vwell}
@@ -50,7 +33,6 @@ xamplifiera asump asumn aoutp aoutn cm amplifier
 xgq outp outn bsump bsumn gd gc well vdd 0 lsf_quad_w0p42_l20_n9
 xamplifierb bsump bsumn outp outn cm amplifier
 
-xarray aoutp asump aoutn asumn outp bsump outn bsumn inp bsump inn bsumn 0 lsf_capmim_c6_u12_s28p7
 
 .control
 * Lag of integrator A behind the input at 100 Hz, less 90 degrees

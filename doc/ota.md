@@ -1,18 +1,66 @@
-# OTA requirements
+# OTA requirements and the design point
 
-Each integrator of the biquad uses one fully balanced two-stage Miller OTA with continuous-time common-mode feedback. The OTA is not built yet. This page holds the figures it must meet at every corner, loaded by its quads and capacitors, so that the cell and its bench can be checked against them when they exist.
+Each integrator of the biquad uses one fully balanced two-stage Miller OTA with continuous-time common-mode feedback and a start-up circuit. The OTA is not built yet. This page gives the design point that the OTA is built for, the figures it must meet at every corner loaded by its quads and capacitors, and the headroom of the candidate topology.
 
-| figure | requirement |
+## Design point
+
+The signal common mode VCM is the block's main trade. The quads want it high, for the top of the tuning range and for linearity while the LED signal is present, and the OTA wants it low, for its input pair's drain voltage and its output swing in 1.2 V. We keep VCM at 0.9 V and take the quads' side of the trade with two other levers:
+
+| lever | choice | what it buys | what it costs |
+| --- | --- | --- | --- |
+| VCM | 0.9 V | the input pair keeps its drain margin at sf 0 C without a level shift | nothing against the plan |
+| resistor wells (`W`) | on VCM instead of VDD | no body bias on the resistor devices, so both pairs gain about 85 mV of overdrive at ss 0 C; the cross pair's overdrive at the lock rises from 64 to 160 mV there | a larger self-admittance (gA + gB) / G, up to 7.4 at the lock; the wells load VCM with their junction leakage only |
+| dynamic-range scaling of integrator A | k = 6/13: `G12` of 6 segments, C1 of 26 units (43.3 pF) | integrator A's output, its swing budget and `G12`'s signal all fall by k, and so do the gain lead and `G12`'s distributed residual | 28 more MIM units a side pair, an array of 165,926 um2 against the 120,000 um2 allotted |
+| level shift between the stages | none | | kept as the next lever if the OTA's own bench shows less drain margin than the hand model |
+| output stage | p-channel common-source driver, wide and short (40/1 um), so it saturates close to VDD | | |
+| input pair and loads | 20/4 um pair, 2/16 um loads | | offset of about 1 mV sigma, see below |
+
+H(s) is unchanged by the scaling, because every term that holds C1 also holds `G12` or is scaled alike. `Gin`, `G21` and `GQ` keep 13, 13 and 9 segments, and C2 and Cf keep 12 units.
+
+The levers were compared on the biquad study bench `bench/biquad_study.sp` (the real quads and array, ideal amplifiers with the outputs held at VCM, tuned by the 90 degree lock at 100 Hz) and its copy on the plan's elements, `bench/biquad_study_plan.sp`. A 100 mVpp differential pilot at 100 Hz and a 200 mVpp signal at 10 Hz drive the input. Depth is the 100 Hz residue against the pilot times the DC gain, taken from the two-tone run less a run with the signal alone, and 80 and 120 Hz are the sidebands from the quads' G moving at 20 Hz. The first eight rows were run at ss 0 C with high MIM capacitance and the plan's 46.9 fF compensation, with `-params "vcm=... vwell=..."` on either deck before the decks took their present defaults.
+
+| ss 0 C, high MIM | VCM (V) | wells (V) | k | VC at lock (V) | AC depth (dB) | two-tone 100 Hz (dB) | 80 / 120 Hz (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| plan | 0.9 | 1.2 | 1 | 0.168 | 48.4 | 32.1 | 37.8 / 39.0 |
+| wells on VCM | 0.9 | 0.9 | 1 | 0.157 | 54.2 | 39.0 | 44.8 / 45.8 |
+| VCM raised | 1.0 | 1.2 | 1 | 0.130 | 61.0 | 43.2 | 50.2 / 51.2 |
+| both | 1.0 | 1.0 | 1 | 0.131 | 58.1 | 47.7 | 56.4 / 57.4 |
+| scaled | 0.9 | 1.2 | 6/13 | 0.168 | 53.4 | 40.5 | 44.3 / 46.9 |
+| scaled, wells on VCM | 0.9 | 0.9 | 6/13 | 0.157 | 64.6 | 47.3 | 51.7 / 54.4 |
+| scaled, VCM raised | 0.95 | 0.95 | 6/13 | 0.142 | 65.0 | 52.0 | 58.4 / 61.1 |
+| scaled, VCM raised, wells on VDD | 1.0 | 1.2 | 6/13 | 0.130 | 62.1 | 50.0 | 57.2 / 59.8 |
+
+Raising VCM to 1.0 V reaches the same depth as the chosen point but leaves the input pair no drain margin at sf 0 C unless a level shift is added, whose current must fit in the 3 uA. Scaling alone, or the wells alone, stays near 40 dB. The chosen point (scaled, wells on VCM, VCM = 0.9 V) was then run at every corner and crossing with the deck's defaults (real 26-unit array, no compensation capacitor, as the hand analysis picks), `tclsh bench/run.tcl bench/biquad_study.sp DIR` with the corner's options.
+
+| run | VC at lock (V) | AC depth (dB) | small-pilot transient depth (dB) | two-tone 100 Hz (dB) | 80 / 120 Hz (dB) |
+| --- | --- | --- | --- | --- | --- |
+| tt 27 C | 0.127 | 64.4 | 63.1 | 57.8 | 77.6 / 76.8 |
+| tt 0 C | 0.116 | 59.2 | 59.4 | 56.7 | 88.6 / 85.8 |
+| tt 70 C | 0.144 | 62.4 | 62.8 | 56.2 | 72.3 / 72.9 |
+| ss 0 C, high MIM | 0.157 | 49.8 | 49.8 | 51.0 | 51.7 / 54.3 |
+| ss 70 C, high MIM | 0.187 | 54.1 | 54.3 | 57.6 | 63.5 / 66.4 |
+| ff 0 C, low MIM | 0.090 | 68.4 | 68.8 | 53.6 | 64.8 / 66.0 |
+| ff 70 C, low MIM | 0.113 | 69.2 | 71.5 | 54.8 | 65.6 / 66.9 |
+| sf 0 C | 0.124 | 49.0 | 49.1 | 43.9 | 46.4 / 49.0 |
+| fs 0 C | 0.117 | 72.2 | 72.0 | 52.3 | 62.3 / 63.7 |
+| ss 0 C, low MIM | 0.120 | 50.7 | 50.9 | 53.8 | 54.2 / 56.9 |
+| ff 70 C, high MIM, 1.14 V | 0.147 | 77.7 | 73.6 | 55.2 | 65.4 / 66.7 |
+| plan's elements, ss 0 C, high MIM, `bench/biquad_study_plan.sp` | 0.168 | 48.4 | 48.9 | 32.1 | 37.8 / 39.0 |
+
+The small-pilot transient (10 mVpp, no signal) agrees with AC within 0.3 dB wherever the depth is below 60 dB. Deeper notches differ by up to 4.1 dB, because the quads' distributed lag in the kit's models is not the same just above and just below zero drain-source voltage, which AC sees at one side and the transient at both. The worst two-tone figure is the sf 0 C crossing at 43.9 dB, 3.9 dB above the depth row's 40 dB, with amplifiers that are ideal. The hand analysis's own estimate of it is in Hand sizing, Linearity under signal (40.7 dB at sf 0 C, the least).
+
+## Figures the OTA must meet
+
+| figure | requirement, loaded, at every corner |
 | --- | --- |
-| DC gain | 80 dB or more |
-| unity-gain frequency | 200 kHz or more |
+| A0 = 1 / Re(1/A) at 100 Hz | 80 dB aimed at; 65.9 dB is the least that keeps the gain lead alone within the 0.2 degree allotment (ff 0 C, Hand sizing, OTA) |
+| unity-gain frequency | 200 kHz aimed at; 28.6 kHz is the least for the bandwidth lag |
 | phase margin, differential and common-mode loops | 60 degrees or more |
-| supply current, CMFB included | 3 uA or less |
-| output swing of integrator A, per side | 122 mV plus 14 times the input offset |
-| output swing of integrator B, per side | 100 mV |
+| supply current, CMFB and start-up included | 3 uA or less |
+| input offset sigma | 1 mV or less, the figure the swing budget takes |
+| output swing of integrator A, per side | 104 mV at ff 0 C with 1 mV offset sigma (Hand sizing, Swing of integrator A) |
+| output swing of integrator B, per side | 95 mV at ff 0 C |
 
 ## Output swing
 
-Integrator A swings more than the output. In the passband the virtual ground of integrator B forces G12 VA = GQ Vout, so integrator A carries 13/9 = 1.44 times the output. At the notch the output is zero and integrator A carries the whole 100 Hz input instead.
-
-We design for the largest interference equal to the largest signal, 200 mVpp differential at the input. A 10 Hz signal at that level puts 144 mV differential on integrator A, and the 100 Hz interference adds 100 mV, so integrator A peaks at 244 mV differential, or 122 mV per side. The OTA's input offset appears at its output multiplied by one plus the self-admittance of the quads on its virtual ground over the feedback conductance, which is 6 to 14 times with (gA + gB) / G between 2.5 and 6 (quad bench on the extracted quad at the six corners, `signoff run signoff/notch.toml`). Integrator A must therefore swing 122 mV plus 14 times the offset per side before it clips. If it clips, the interference no longer cancels at the notch and the signal distorts, while the THD row (10 Hz alone) and the depth row (100 Hz alone) still pass. A two-tone transient bench at every corner will apply both tones and check the 100 Hz rejection and the 10 Hz distortion together.
+Integrator A carries GQ / G12 = 6/9 of the output in the passband and k = 6/13 of the input at the notch, so a 200 mVpp signal at 10 Hz puts 33 mV a side on it and the design's largest interference, equal to the largest signal (200 mVpp differential at the input), adds 23 mV at the notch. Both OTAs' offsets reach integrator A's output as well, because at DC the quads' self-admittance on each virtual ground works against the feedback: OTA A's with a gain of 2 (GQ / G12) (gA + gB) / G and OTA B's with (1 + GQ / G12) (gA + gB) / G, 9.9 and 12.4 at ff 0 C. The study bench measures both gains at every corner (`offset_a_to_a`, `offset_b_to_a`), and they agree with the hand figures within 1 %. If integrator A clips, the interference no longer cancels at the notch and the signal distorts, while the THD row (10 Hz alone) and the depth row (100 Hz alone) still pass. The two-tone bench of the biquad applies both tones.

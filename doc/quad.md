@@ -6,7 +6,7 @@ The four strips are stacked from the bottom as XDP, XCP, XCN, XDN. The direct pa
 
 ## Bench
 
-`bench/quad.sp` holds the outputs at VCM = 0.9 V as a virtual ground would, with the well on VDD and the direct gates on VSS. It prints these figures.
+`bench/quad.sp` holds the outputs at VCM = 0.9 V as a virtual ground would, with the well on VCM as the design point has it (Hand sizing) and the direct gates on VSS. It prints these figures.
 
 | figure | meaning |
 | --- | --- |
@@ -29,7 +29,7 @@ Three rows of our own in `signoff/notch.toml` hold the 13-segment quad on its ex
 | `quad_self_ratio` | `self_ratio_125mv` | at most 7 | the load on the OTA, which sets the phase error of integrator A through its loaded gain |
 | `quad_hd3` | `hd3_125mv_pct` | at most 0.4 % | the quads' share of the THD budget |
 
-None of the quad rows is kept as information only. The sf and fs crossings are not locked corners, so the rows do not see the sf 0 C shortfall below, which stays in `signoff/pending`.
+None of the quad rows is kept as information only. The sf and fs crossings are not locked corners, so the rows do not see the fs 70 C figure below, which stays in `signoff/pending`.
 
 ## Results
 
@@ -37,12 +37,13 @@ Each line below is the schematic of `lsf_quad_w0p42_l20_n13`, run with `tclsh be
 
 | run | options | G at 125 mV (nS) | largest G (nS) | (gA + gB) / G | HD3 (%) |
 | --- | --- | --- | --- | --- | --- |
-| tt, 27 C | none | 12.63 | 32.15 | 4.09 | 0.041 |
-| ss, 0 C, high passives | `-process ss -temp 0 -res high -cap high` | 11.29 | 19.80 | 2.51 | 0.346 |
-| ss, 0 C, low passives | `-process ss -temp 0 -res low -cap low` | 11.29 | 19.80 | 2.51 | 0.346 |
-| ss, 0 C, 1.14 V | `-process ss -temp 0 -vdd 1.14` | 11.41 | 20.85 | 2.66 | 0.298 |
-| ff, 70 C, high passives, 1.14 V | `-process ff -temp 70 -res high -cap high -vdd 1.14` | 12.42 | 43.72 | 6.04 | 0.014 |
-| sf, 0 C | `-process sf -temp 0` | 11.38 | 17.23 | 2.03 | 0.525 |
-| fs, 70 C | `-process fs -temp 70` | 11.24 | 41.54 | 6.39 | 0.020 |
+| tt, 27 C | none | 12.44 | 36.61 | 4.89 | 0.003 |
+| ss, 0 C, high passives | `-process ss -temp 0 -res high -cap high` | 11.63 | 25.16 | 3.33 | 0.133 |
+| ss, 0 C, low passives | `-process ss -temp 0 -res low -cap low` | 11.63 | 25.16 | 3.33 | 0.133 |
+| ss, 0 C, 1.14 V | `-process ss -temp 0 -vdd 1.14` | 11.63 | 25.16 | 3.33 | 0.133 |
+| ff, 70 C, high passives, 1.14 V | `-process ff -temp 70 -res high -cap high -vdd 1.14` | 12.21 | 46.38 | 6.60 | 0.019 |
+| sf, 0 C | `-process sf -temp 0` | 12.77 | 23.93 | 2.75 | 0.301 |
+| fs, 0 C | `-process fs -temp 0` | 13.36 | 44.87 | 5.72 | 0.030 |
+| fs, 70 C | `-process fs -temp 70` | 10.98 | 44.16 | 7.05 | 0.024 |
 
-The top of the range needs 17.5 nS with 20 pF of high MIM capacitance (125 Hz). The ss corner meets it with 13 % to spare. The sf corner at 0 C reaches only 17.23 nS, which is enough with nominal capacitance (15.7 nS) but not with high capacitance, and its third harmonic of 0.525 % is above the quads' 0.4 % share of the THD budget. Both sf figures are listed in `signoff/pending` until the hand analysis settles VCM, whose increase toward 1.0 V is the lever for both.
+With the wells on VCM the resistor devices carry no body bias, so both pairs gain overdrive and the supply no longer enters the quad. The top of the range needs 17.5 nS with 20 pF of high MIM capacitance (125 Hz). The ss corner meets it with 44 % to spare and the sf crossing at 0 C with 37 %, and the sf crossing's third harmonic of 0.301 % is inside the quads' 0.4 % share of the THD budget, where with the wells on VDD it reached only 17.23 nS and 0.525 %. The price is a larger self-admittance: the fs crossing at 70 C has (gA + gB) / G of 7.05 at VC = 0.125 V, past the 7 of the `quad_self_ratio` row, which holds only the locked corners. It stays in `signoff/pending`. The hand analysis budgets the phase with the ratio at each corner's own lock, where the scaling of integrator A cuts the gain lead by 6/13.
