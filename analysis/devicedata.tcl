@@ -9,8 +9,8 @@ namespace eval sizing {
     variable table_l_um 20.0
 
     # G of a table segment must lie within this factor of equation 1 either
-    # way.  The seven corners of make devicedata run from 0.77 of it (ff_70, at
-    # the knee) to 1.37 (ss_0, at 10 mV), and a figure ten times off falls far outside.
+    # way.  The nine corners of make devicedata run from 0.75 of it (fs_0, at
+    # the knee) to 1.31 (sf_0, at 10 mV), and a figure ten times off falls far outside.
     variable equation_factor 2.0
 
     # Six-digit figures and the solver's noise stay well inside these

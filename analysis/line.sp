@@ -2,12 +2,13 @@
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include ../netlist/lsf_mosres_w0p42_l20_n13.spice
 
-.param vdd=1.2 vcm=0.9 flow=0.1 fprobe=1k
+* The wells sit on vwell, the design's choice, here VCM
+.param vcm=0.9 vwell=0.9 flow=0.1 fprobe=1k
 .csparam flow={flow}
 .csparam fprobe={fprobe}
 
 xline drive held gate well lsf_mosres_w0p42_l20_n13
-vwell well 0 {vdd}
+vwell well 0 {vwell}
 vgate gate 0 0
 vdrive drive 0 dc {vcm} ac 1
 vheld held 0 {vcm}

@@ -32,12 +32,14 @@ proc sizing::notch_shift {shift_in shift_12} {
     expr {($shift_in + $shift_12) / 2.0}
 }
 
-# Depth at the small-signal lock with the zero moved by shift. A zero moved
-# by shift leaves |H| = 2 Qp shift at the old notch, taken in quadrature with
-# the phase errors.
+# Depth at the small-signal lock with the zero moved by shift. The lock's
+# mistuning of G leaves phase_a in one part of H and Qp (phase_a + phase_12)
+# in the other. The signal comes after the lock, and a zero moved by shift
+# adds -2 Qp shift to the first part, so a lag and a falling G partly cancel
+# rather than adding in quadrature.
 proc sizing::signal_depth_db {phase_a phase_12 qp shift} {
     variable depth_ceiling_db
-    set residue [expr {hypot(hypot($phase_a, $qp * ($phase_a + $phase_12)), 2 * $qp * $shift)}]
+    set residue [expr {hypot($phase_a - 2 * $qp * $shift, $qp * ($phase_a + $phase_12))}]
     if {$residue <= pow(10, -$depth_ceiling_db / 20.0)} {
         return $depth_ceiling_db
     }

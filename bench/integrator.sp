@@ -3,9 +3,10 @@
 .include ../netlist/lsf_mosres_w0p42_l20_n13.spice
 .include ../netlist/lsf_quad_w0p42_l20_n13.spice
 
-.param vdd=1.2 vcm=0.9 cint=20p gain=1e6
+* The wells sit on vwell, the design's choice, here VCM
+.param vcm=0.9 vwell=0.9 cint=20p gain=1e6
 .param ftarget=100 ftop=125 fmeasure=100
-.param ccomp_2t_ff=102 ccomp_ff=23 ioffset=50p
+.param ccomp_2t_ff=120 ccomp_ff=13 ioffset=50p
 .csparam ftarget={ftarget}
 .csparam ftop={ftop}
 .csparam fmeasure={fmeasure}
@@ -29,7 +30,7 @@ cintp sump outn {cint}
 cintn sumn outp {cint}
 .ends
 
-vwell well 0 {vdd}
+vwell well 0 {vwell}
 vcm cm 0 {vcm}
 vinp inp 0 dc {vcm} ac 0.5
 vinn inn 0 dc {vcm} ac -0.5
@@ -60,7 +61,7 @@ xtwo twosump twosumn twooutp twooutn cm fixture
 * The lead capacitor sits in parallel with each resistor, from the input
 * phase that the resistor carries, to cancel its -s Cp / 6 term. From the
 * opposite phase it adds the same lag again. The value is Cp / 6 of one line
-* at the tuned gate (0.61 pF at tt, 27 C).
+* at the tuned gate (0.72 pF at tt, 27 C).
 xcompresp inp compsump gate well lsf_mosres_w0p42_l20_n13
 xcompresn inn compsumn gate well lsf_mosres_w0p42_l20_n13
 ccompp inp compsump {ccomp_2t_ff * 1f}
@@ -74,8 +75,8 @@ xquadfix quadsump quadsumn quadoutp quadoutn cm fixture
 * Quad, compensated
 * Parallel with the direct pair. The value is (CpA - CpB) / 6, the direct and
 * cross channel capacitance to gate and well at tt, 27 C and VC = 0.125 V.
-* The sizing's own pick in layout/sizes.tcl also trims the OTA terms, so it
-* is larger. Pass it with -params ccomp_ff=VALUE, negative for the cross kind.
+* The sizing's own pick in layout/sizes.tcl also weighs the OTA terms, so it
+* differs. Pass it with -params ccomp_ff=VALUE, negative for the cross kind.
 xquadcomp inp inn qcompsump qcompsumn gd gc well well 0 lsf_quad_w0p42_l20_n13
 cqcompp inp qcompsump {ccomp_ff * 1f}
 cqcompn inn qcompsumn {ccomp_ff * 1f}

@@ -93,21 +93,21 @@ The budget above uses A0 = 10000 (80 dB) and a unity-gain frequency of 200 kHz a
 
 ## Linearity under signal
 
-The quads' odd-order terms move their mean G with the square of the signal, so the notch leaves the small-signal lock while the LED signal is present. The device data gives the incremental G of the 13 and 6-segment quads at a differential input of 0.1 V against zero, as a bend in percent. The bend is 3 G3 v^2 / G0 for a cubic term G3, so a small interference riding on a sine of differential amplitude a sees a mean G of G0 (1 + bend (a / v)^2 / 2). With the largest signal, 0.2 Vpp differential at the output, `Gin` carries the input's 0.1 V amplitude and `G12` carries 6 / 9 of it. The zero moves by the mean of the two shifts, and a zero moved by a fraction s leaves 2 Qp s at the old notch, taken in quadrature with the phase errors of the budget above (with Cc). `G21` and `GQ` only move the poles.
+The quads' odd-order terms move their mean G with the square of the signal, so the notch leaves the small-signal lock while the LED signal is present. The device data gives the incremental G of the 13 and 6-segment quads at a differential input of 0.1 V against zero, as a bend in percent. The bend is 3 G3 v^2 / G0 for a cubic term G3, so a small interference riding on a sine of differential amplitude a sees a mean G of G0 (1 + bend (a / v)^2 / 2). With the largest signal, 0.2 Vpp differential at the output, `Gin` carries the input's 0.1 V amplitude and `G12` carries 6 / 9 of it. The zero moves by the mean of the two shifts. The lock is taken without the signal, and its mistuning of G leaves phi in one part of H and Qp (phi + phi12) in the other, at right angles. A zero moved by a fraction s adds -2 Qp s to the first part, so the depth with the signal is 1 / sqrt((phi - 2 Qp s)^2 + Qp^2 (phi + phi12)^2), with the phase errors of the budget above (with Cc). A lag and a falling G therefore partly cancel. `G21` and `GQ` only move the poles.
 
-Each quad's peak swing a side is held against its cross pair's overdrive at the lock, VCM - VC - |V_T|, aiming at 0.5 or less. `Gin`, `G21` and `GQ` carry 50 mV a side of signal, `G12` carries k of that and less. With the largest interference, 0.2 Vpp differential at the input, `Gin` carries 50 mV a side more.
+Each quad's peak swing a side is held against its cross pair's overdrive at the lock, VCM - VC - |V_T|, aiming at 0.5 or less. `Gin`, `G21` and `GQ` carry 50 mV a side of signal, and `G12` carries GQ / G12 = 6 / 9 of that. With the largest interference, 0.2 Vpp differential at the input, `Gin` carries 50 mV a side more.
 
 | corner | VC at lock (V) | cross overdrive (V) | signal swing over overdrive | with interference | Gin shift (%) | G12 shift (%) | notch shift (%) | depth with signal (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 0.1267 | 0.351 | 0.14 | 0.28 | 0.005 | 0.032 | 0.019 | 60.3 |
+| tt_27 | 0.1267 | 0.351 | 0.14 | 0.28 | 0.005 | 0.032 | 0.019 | 58.9 |
 | tt_0 | 0.1159 | 0.307 | 0.16 | 0.33 | -0.021 | 0.022 | 0.000 | 59.0 |
-| tt_70 | 0.1438 | 0.421 | 0.12 | 0.24 | 0.027 | 0.039 | 0.033 | 61.2 |
-| ss_0 | 0.1569 | 0.160 | 0.31 | 0.63 | -0.492 | -0.176 | -0.334 | 44.8 |
-| ss_70 | 0.1873 | 0.264 | 0.19 | 0.38 | -0.134 | -0.036 | -0.085 | 52.1 |
-| ff_0 | 0.0899 | 0.439 | 0.11 | 0.23 | 0.080 | 0.075 | 0.077 | 59.3 |
-| ff_70 | 0.1132 | 0.563 | 0.09 | 0.18 | 0.073 | 0.068 | 0.070 | 60.2 |
-| sf_0 | 0.1234 | 0.132 | 0.38 | 0.76 | -0.888 | -0.339 | -0.614 | 40.7 |
-| fs_0 | 0.1171 | 0.480 | 0.10 | 0.21 | 0.112 | 0.094 | 0.103 | 56.9 |
+| tt_70 | 0.1438 | 0.421 | 0.12 | 0.24 | 0.027 | 0.039 | 0.033 | 59.0 |
+| ss_0 | 0.1569 | 0.160 | 0.31 | 0.63 | -0.492 | -0.176 | -0.334 | 50.6 |
+| ss_70 | 0.1873 | 0.264 | 0.19 | 0.38 | -0.134 | -0.036 | -0.085 | 56.6 |
+| ff_0 | 0.0899 | 0.439 | 0.11 | 0.23 | 0.080 | 0.075 | 0.077 | 58.7 |
+| ff_70 | 0.1132 | 0.563 | 0.09 | 0.18 | 0.073 | 0.068 | 0.070 | 59.9 |
+| sf_0 | 0.1234 | 0.132 | 0.38 | 0.76 | -0.888 | -0.339 | -0.614 | 44.3 |
+| fs_0 | 0.1171 | 0.480 | 0.10 | 0.21 | 0.112 | 0.094 | 0.103 | 56.1 |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis`.
 
@@ -157,7 +157,7 @@ Each row takes the worst corner. A corner is picked by its figure alone, so the 
 | highest notch | >= 125.0 Hz | ss_0 | 179.130 | pass |
 | depth at the lock | >= 40.0 dB | sf_0 | 48.600 | pass |
 | phase error at integrator A | <= 0.2 deg | sf_0 | 0.164 | pass |
-| depth with the 10 Hz signal | >= 40.0 dB | sf_0 | 40.653 | pass |
+| depth with the 10 Hz signal | >= 40.0 dB | sf_0 | 44.274 | pass |
 | quad swing over cross overdrive | <= 0.5 | sf_0 | 0.379 | pass |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis`.
