@@ -36,6 +36,27 @@ proc bench_values {deck folder args} {
     return $values
 }
 
+# The sizing command in a child tclsh: its exit status and output
+proc run_sizing {args} {
+    global root
+    set status [catch {exec tclsh [file join $root analysis sizing.tcl] {*}$args 2>@1} output]
+    list $status $output
+}
+
+# The committed device data with tt_27 taken from one edited file
+proc corner_folder {name edit} {
+    global root scratch
+    set cases [file join $root tests cases]
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob -directory [file join $cases devicedata] devicedata_*.txt] {
+        file copy $path $folder
+    }
+    file copy -force [file join $cases devicedata_edits $edit] [file join $folder devicedata_tt_27.txt]
+    return $folder
+}
+
 # A refused size must name its parameter and leave no .mag behind
 proc refused {generator parameters pattern} {
     global scratch

@@ -38,10 +38,10 @@ test devicedata-1.5 {the comparison catches a factor of 2 in gm/Id} {
 } 0
 
 # The comment on sizing::equation_factor quotes these ratios
-test devicedata-2.1 {the least and greatest G over equation 1 of the seven built corners, 0.77 at ff_70 and 1.37 at ss_0} {
+test devicedata-2.1 {the least and greatest G over equation 1 of the nine built corners, 0.75 at fs_0 and 1.31 at sf_0} {
     set least {}
     set greatest {}
-    foreach corner {tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70} {
+    foreach corner {tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70 sf_0 fs_0} {
         set values [device_data $corner]
         foreach point $sizing::vc_points_mv {
             set ratio [expr {[dict get $values g_seg_ns_$point] / [sizing::equation_conductance $values [expr {$point / 1000.0}]]}]
@@ -54,6 +54,6 @@ test devicedata-2.1 {the least and greatest G over equation 1 of the seven built
         }
     }
     list [lindex $least 0] [format %.2f [lindex $least 1]] [lindex $greatest 0] [format %.2f [lindex $greatest 1]]
-} {ff_70 0.77 ss_0 1.37}
+} {fs_0 0.75 sf_0 1.31}
 
 cleanupTests

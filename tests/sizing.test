@@ -4,7 +4,7 @@ source [file join $root analysis sizing.tcl]
 set cases [file join $root tests cases]
 set good [file join $cases devicedata]
 set bad [file join $cases devicedata_bad]
-set corners {tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70}
+set corners $sizing::all_corners
 set data [sizing::load_corners $good $corners]
 
 # Device data with every g_seg_ns figure of one corner scaled
@@ -15,7 +15,7 @@ proc scaled {data corner factor} {
     return $data
 }
 
-# The hand-made tt_27 file with one value replaced, written to the scratch folder
+# The committed tt_27 file with one value replaced, written to the scratch folder
 proc with_value {name value file} {
     global good scratch
     set handle [open [file join $good devicedata_tt_27.txt]]
@@ -35,12 +35,6 @@ proc well_parts {data corner script} {
         dict set data $corner [string map {cch_ cwell_} $name] [apply [list gate $script] $gate]
     }
     return $data
-}
-
-proc run_sizing {args} {
-    global root
-    set status [catch {exec tclsh [file join $root analysis sizing.tcl] {*}$args 2>@1} output]
-    list $status $output
 }
 
 # Limits of the inputs
@@ -65,10 +59,12 @@ test sizing-1.5 {a negative overdrive is refused} {
     regexp {must be above zero} [error_of {sizing::check_overdrive -0.05}]
 } 1
 
+# At 1 mV a segment gives 1.391 nS, so 0.17 pF keeps the 13 segments that
+# the bend tables of the device data cover
 test sizing-1.6 {a tiny positive overdrive is accepted and sized} {
-    set result [sizing::analyse $data {-vc 1e-3 -l_um 2}]
+    set result [sizing::analyse $data {-vc 1e-3 -c_pf 0.17}]
     list [sizing::check_overdrive 1e-4] [dict get $result design n]
-} {0.0001 1}
+} {0.0001 13}
 
 test sizing-1.7 {an overdrive that is not a number is refused} {
     regexp {overdrive VC '0.1V' is not a number} [error_of {sizing::check_overdrive 0.1V}]
@@ -141,9 +137,9 @@ proc picks {result} {
         [dict get $result compensation]
 }
 
-test sizing-3.5 {swapping two corners in the input keeps every pick} {
+test sizing-3.5 {swapping corners in the input keeps every pick} {
     set forward [sizing::analyse $data {}]
-    set swapped [sizing::analyse [sizing::load_corners $good {tt_27 tt_0 tt_70 ff_70 ss_70 ff_0 ss_0}] {}]
+    set swapped [sizing::analyse [sizing::load_corners $good {tt_27 fs_0 tt_0 tt_70 ff_70 ss_70 sf_0 ff_0 ss_0}] {}]
     expr {[picks $forward] eq [picks $swapped]}
 } 1
 
@@ -242,65 +238,66 @@ proc passes {file} {
     expr {![catch {edited $file}]}
 }
 
-# 66.2899 uA/V2 x 0.42 / 20 = 1.392088 uS/V, so 174.011 nS at 125 mV and
-# 410.666 nS at 1.2 V, where VC is held at VCM - |V_T| = 0.295 V
+# 56.2771 uA/V2 x 0.42 / 20 = 1.181819 uS/V, so 147.727 nS at 125 mV and
+# 564.712 nS at 1.2 V, where VC is held at VCM - |V_T| = 0.477833 V
 test sizing-8.1 {equation 1 for the tt_27 table against the hand figures, below and above the knee} {
     set values [dict get $data tt_27]
     set low [sizing::equation_conductance $values 0.125]
     set high [sizing::equation_conductance $values 1.2]
     list [format %.3f $low] [format %.3f $high] [format %.4f [expr {[dict get $values g_seg_ns_125] / $low}]]
-} {174.011 410.666 0.9436}
+} {147.727 564.712 1.0923}
 
 test sizing-8.2 {G at 125 mV a tenth of its value fails and names the file, the line and the value} {
     set path [file join $edits g125_tenth.txt]
     string equal [error_of {sizing::read_device_data $path}] \
-        "$path line 9: g_seg_ns_125 = 16.42 is 0.09436 times the 174.01 nS of equation 1 with kp_ua_v2 = 66.2899, vth_v = 0.605 and W/L = 0.42/20 um, outside a factor of 2"
+        "$path line 46: g_seg_ns_125 = 16.1368 is 0.1092 times the 147.73 nS of equation 1 with kp_ua_v2 = 56.2771, vth_v = 0.422167 and W/L = 0.42/20 um, outside a factor of 2"
 } 1
 
+# Equation 1 at 10 mV is 1.181819 uS/V x 10 mV = 11.818 nS
 test sizing-8.3 {G at 10 mV 2.001 times equation 1 fails and 1.998 times passes} {
-    list [regexp {g10_ratio_2p001.txt line 4: g_seg_ns_10 = 27.86 is 2.001 times the 13.921 nS} \
+    list [regexp {g10_ratio_2p001.txt line 16: g_seg_ns_10 = 23.6482 is 2.001 times the 11.818 nS} \
             [error_of {edited g10_ratio_2p001.txt}]] \
         [passes g10_ratio_1p998.txt]
 } {1 1}
 
 test sizing-8.4 {G at 10 mV 0.499 times equation 1 fails and 0.501 times passes} {
-    list [regexp {g10_ratio_0p499.txt line 4: g_seg_ns_10 = 6.95 is 0.4993 times the 13.921 nS} \
+    list [regexp {g10_ratio_0p499.txt line 16: g_seg_ns_10 = 5.89728 is 0.499 times the 11.818 nS} \
             [error_of {edited g10_ratio_0p499.txt}]] \
         [passes g10_ratio_0p501.txt]
 } {1 1}
 
 test sizing-8.5 {G falling 0.012 % from 125 to 150 mV fails and 0.006 % passes} {
-    list [regexp {g150_falling.txt line 10: g_seg_ns_150 = 164.18 is below g_seg_ns_125 = 164.2, but G cannot fall} \
+    list [regexp {g150_falling.txt line 52: g_seg_ns_150 = 161.349 is below g_seg_ns_125 = 161.368, but G cannot fall} \
             [error_of {edited g150_falling.txt}]] \
         [passes g150_level.txt]
 } {1 1}
 
 test sizing-8.6 {a self-admittance 0.012 % below G fails and 0.009 % passes} {
-    list [regexp {self1200_low.txt line 37: self_seg_ns_1200 = 413.37 is below g_seg_ns_1200 = 413.418} \
+    list [regexp {self1200_low.txt line 113: self_seg_ns_1200 = 477.206 is below g_seg_ns_1200 = 477.263} \
             [error_of {edited self1200_low.txt}]] \
         [passes self1200_level.txt]
 } {1 1}
 
 test sizing-8.7 {self-admittance plus G 0.1004 % off the median fails above and below, 0.0992 % passes} {
-    list [regexp {self125_high.txt line 26: self_seg_ns_125 = 663.469 and g_seg_ns_125 = 164.2 sum to 827.669 nS, 0.100 % above the median 826.839 nS} \
+    list [regexp {self125_high.txt line 47: self_seg_ns_125 = 794.118346 and g_seg_ns_125 = 161.368 sum to 955.486 nS, 0.100 % above the median 954.528 nS} \
             [error_of {edited self125_high.txt}]] \
-        [regexp {self125_low.txt line 26: self_seg_ns_125 = 661.809 .* 0.100 % below the median 826.839 nS} \
+        [regexp {self125_low.txt line 47: self_seg_ns_125 = 792.201654 .* 0.100 % below the median 954.528 nS} \
             [error_of {edited self125_low.txt}]] \
         [passes self125_raised.txt] [passes self125_lowered.txt]
 } {1 1 1 1}
 
 test sizing-8.8 {a threshold equal to VCM fails, and 1 mV below it reaches the comparison with equation 1} {
-    list [regexp {vth_at_vcm.txt line 39: vth_v = 0.9 is not below vcm_v = 0.9} [error_of {edited vth_at_vcm.txt}]] \
-        [regexp {vth_below_vcm.txt line 4: g_seg_ns_10 = 13.5593 is 9.74 times the 1.3921 nS} [error_of {edited vth_below_vcm.txt}]]
+    list [regexp {vth_at_vcm.txt line 6: vth_v = 0.9 is not below vcm_v = 0.9} [error_of {edited vth_at_vcm.txt}]] \
+        [regexp {vth_below_vcm.txt line 16: g_seg_ns_10 = 13.9121 is 11.77 times the 1.1818 nS} [error_of {edited vth_below_vcm.txt}]]
 } {1 1}
 
 test sizing-8.9 {G of 1e400 fails when read and names the file and the line} {
     set path [file join $edits g125_overflow.txt]
     error_of {sizing::read_device_data $path}
-} "[file join $edits g125_overflow.txt] line 9: g_seg_ns_125 = '1e400' is too large for a double"
+} "[file join $edits g125_overflow.txt] line 46: g_seg_ns_125 = '1e400' is too large for a double"
 
 test sizing-8.10 {a join capacitance of 1e-400 fails when read rather than becoming zero} {
-    regexp {cj_underflow.txt line 76: cj_join_ff = '1e-400' is too small for a double} [error_of {edited cj_underflow.txt}]
+    regexp {cj_underflow.txt line 7: cj_join_ff = '1e-400' is too small for a double} [error_of {edited cj_underflow.txt}]
 } 1
 
 test sizing-8.11 {numbers past a double fail on either sign, and a denormal or a written zero passes} {
@@ -309,19 +306,6 @@ test sizing-8.11 {numbers past a double fail on either sign, and a denormal or a
 } {1 1 1 1e-310 0.0}
 
 # Command runs that fail
-
-# The good tables with tt_27 taken from one edited file
-proc corner_folder {name edit} {
-    global good edits scratch
-    set folder [file join $scratch $name]
-    file delete -force $folder
-    file mkdir $folder
-    foreach path [glob -directory $good devicedata_*.txt] {
-        file copy $path $folder
-    }
-    file copy -force [file join $edits $edit] [file join $folder devicedata_tt_27.txt]
-    return $folder
-}
 
 # Outputs of an earlier run, left where the next run writes
 proc stale_outputs {name} {
@@ -349,7 +333,7 @@ test sizing-7.1 {G at 125 mV a tenth of its value stops the command, names the f
     set folder [corner_folder tenth g125_tenth.txt]
     lassign [stale_outputs tenth] doc sizes
     lassign [run_sizing -data $folder -doc $doc -sizes $sizes] status output
-    list $status [string first "error: [file join $folder devicedata_tt_27.txt] line 9: g_seg_ns_125 = 16.42 is 0.09436 times" $output] \
+    list $status [string first "error: [file join $folder devicedata_tt_27.txt] line 46: g_seg_ns_125 = 16.1368 is 0.1092 times" $output] \
         [left_behind [list $doc $sizes]]
 } {1 0 0}
 
@@ -359,7 +343,7 @@ test sizing-7.2 {the same without earlier outputs writes none} {
     set sizes [file join $scratch tenth_fresh.tcl]
     file delete -force $doc $sizes
     lassign [run_sizing -data $folder -doc $doc -sizes $sizes] status output
-    list $status [regexp {g_seg_ns_125 = 16.42} $output] [left_behind [list $doc $sizes]]
+    list $status [regexp {g_seg_ns_125 = 16.1368} $output] [left_behind [list $doc $sizes]]
 } {1 1 0}
 
 test sizing-7.3 {G of 1e400 stops the command at the file and the line} {
@@ -367,11 +351,11 @@ test sizing-7.3 {G of 1e400 stops the command at the file and the line} {
     lassign [stale_outputs overflow] doc sizes
     lassign [run_sizing -data $folder -doc $doc -sizes $sizes] status output
     list $status [lindex [split $output \n] 0] [left_behind [list $doc $sizes]]
-} [list 1 "error: [file join $scratch overflow devicedata_tt_27.txt] line 9: g_seg_ns_125 = '1e400' is too large for a double" 0]
+} [list 1 "error: [file join $scratch overflow devicedata_tt_27.txt] line 46: g_seg_ns_125 = '1e400' is too large for a double" 0]
 
 test sizing-7.4 {a failed sizing check on good data writes no outputs and removes earlier ones} {
     lassign [stale_outputs failed_check] doc sizes
-    lassign [run_sizing -data $good -a0 1000 -doc $doc -sizes $sizes] status output
+    lassign [run_sizing -data $good -a0 800 -doc $doc -sizes $sizes] status output
     list $status [regexp {FAIL phase error at integrator A} $output] \
         [regexp -line {^wrote no sizing, since 1 check failed$} $output] [left_behind [list $doc $sizes]]
 } {1 1 1 0}
@@ -461,11 +445,12 @@ test sizing-5.5 {joins count as cj (N^2 - 1) / N in the first-order capacitance}
     format %.3f [sizing::line_capacitance 0.0 0.42 20 2 1.0]
 } 1.500
 
+# 7.2446 + 2.14448 fF/um2 direct and 6.64052 + 2.03756 fF/um2 at 125 mV in the tt_27 table
 test sizing-5.6 {the channel capacitance adds the gate and well parts, direct and at VC = 0.125 V} {
     set values [dict get $data tt_27]
     list [format %.5f [expr {[sizing::channel_capacitance $values 0.0] * 1e15}]] \
         [format %.5f [expr {[sizing::channel_capacitance $values 0.125] * 1e15}]]
-} {9.57899 8.97342}
+} {9.38908 8.67808}
 
 # A well part equal to the gate part doubles the charge difference, and a
 # well part that does not move with VC leaves it as the gate part alone
@@ -478,16 +463,16 @@ test sizing-5.7 {the quad residual takes the well part as direct minus cross} {
     list [format %.6f [expr {$doubled / $gate_only}]] [format %.6f [expr {$flat / $gate_only}]]
 } {2.000000 1.000000}
 
-# Whole run on the hand-made data
+# Whole run on the committed data
 
-test sizing-6.1 {the plan's segment counts, 13 and 9} {
+test sizing-6.1 {the plan's segment counts, 13 and 9, and G12 of 6 segments scaled by k = 6 / 13} {
     set design [dict get [sizing::analyse $data {}] design]
-    list [dict get $design n] [dict get $design nq]
-} {13 9}
+    list [dict get $design n] [dict get $design nq] [dict get $design n12] [format %.4f [dict get $design k]]
+} {13 9 6 0.4615}
 
-# An independent midpoint sum over 100000 steps gave 49.45 uVrms for this case
+# An independent midpoint sum over 100000 steps gave 57.78 uVrms for this case
 test sizing-6.2 {quad noise at tt, 27 C agrees with an independent integration within 1 %} {
-    within [dict get [sizing::analyse $data {}] corners tt_27 noise] 49.45 0.01
+    within [dict get [sizing::analyse $data {}] corners tt_27 noise] 57.78 0.01
 } 1
 
 test sizing-6.3 {the command writes the document and a sizes dict that sources} {
@@ -500,17 +485,18 @@ test sizing-6.3 {the command writes the document and a sizes dict that sources} 
     close $handle
     set chosen [source $sizes]
     list $status [string match {Generated by analysis/sizing.tcl with `tclsh analysis/sizing.tcl -data *} $first] \
-        [dict get $chosen Gin n] [dict get $chosen GQ n] [dict get $chosen GQ cell] [dict get $chosen vcm_v]
-} {0 1 13 9 lsf_quad_w0p42_l20_n9 0.9}
+        [dict get $chosen Gin n] [dict get $chosen GQ n] [dict get $chosen GQ cell] [dict get $chosen vcm_v] \
+        [dict get $chosen G12 cell] [dict get $chosen c1_pf] [dict get $chosen vwell_v]
+} {0 1 13 9 lsf_quad_w0p42_l20_n9 0.9 lsf_quad_w0p42_l20_n6 43.33 0.9}
 
 test sizing-6.5 {the document gives the capacitor's wiring, the correction of the plan and the bounding corners} {
-    set result [sizing::analyse $data {-fu_hz 50e3}]
+    set result [sizing::analyse $data {-fu_hz 80e3}]
     set doc [sizing::doc_text $result test]
     list [dict get $result compensation kind] \
         [regexp {must sit in parallel with the devices whose term it trims} $doc] \
         [regexp {This corrects the plan, which draws the compensation as a cross-coupled capacitor} $doc] \
-        [regexp {A pair of [0-9.]+ fF is used beside `Gin`'s direct pair, from the same input phase, because without it the phase error at integrator A reaches 0.20[0-9] degrees at ss_0} $doc] \
-        [regexp {The value is where ss_0, which a larger capacitor would deepen, and (tt|ff)_[0-9]+, which it would make shallower} $doc]
+        [regexp {A pair of [0-9.]+ fF is used beside `Gin`'s direct pair, from the same input phase, because without it the phase error at integrator A reaches 0.20[0-9] degrees at sf_0} $doc] \
+        [regexp {The value is where sf_0, which a larger capacitor would deepen, and (tt|ff)_[0-9]+, which it would make shallower} $doc]
 } {direct 1 1 1 1}
 
 test sizing-6.4 {an unknown option fails} {
@@ -567,7 +553,7 @@ test sizing-wp-2 {Cp of that line matches analysis/line.sp within 5 %, and the g
 
 # Study bench with the sizing's capacitor
 
-# The hand-made data's pick with a slow OTA, which needs a capacitor
+# The committed data's pick with a slow OTA, which needs a capacitor
 set bench_pick [dict get [sizing::analyse $data {-fu_hz 50e3}] compensation]
 
 # The bench counts a lag as positive and has its capacitor beside the direct
