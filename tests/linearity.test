@@ -205,7 +205,7 @@ proc study_figures {path} {
     set handle [open $path]
     set lines [split [string trimright [read $handle] \n] \n]
     close $handle
-    if {![string match {# tclsh bench/run.tcl bench/biquad_study_scaled.sp *} [lindex $lines 0]]} {
+    if {![string match {# tclsh bench/run.tcl bench/biquad_study.sp *} [lindex $lines 0]]} {
         error "$path does not begin with the command that made it"
     }
     set figures {}
@@ -228,7 +228,7 @@ proc study {corner} {
 test linearity-8.1 {the study output reader refuses a missing file, a garbled line and a file without its command} {
     set garbled [file join $scratch study_garbled.txt]
     set handle [open $garbled w]
-    puts $handle "# tclsh bench/run.tcl bench/biquad_study_scaled.sp out -process tt -temp 27"
+    puts $handle "# tclsh bench/run.tcl bench/biquad_study.sp out -process tt -temp 27"
     puts $handle "offset_a_to_a = 6.4437"
     puts $handle "offset_b_to_a 8.05164"
     close $handle
@@ -276,5 +276,22 @@ test linearity-8.3 {depth with the signal at ss_0 and sf_0 against the study's t
     }
     set rows
 } {none 1 0 0 1 0 0}
+
+# The small-pilot transient (10 mVpp, no signal) against the AC depth at the
+# same lock. ss_0 49.82 against 49.79 dB, sf_0 49.07 against 48.96 dB.
+test linearity-8.4 {the study's small-pilot transient depth at ss_0 and sf_0 within 1 dB of its AC depth} {
+    lmap corner {ss_0 sf_0} {
+        set bench [study $corner]
+        expr {abs([dict get $bench depth_tran_db] - [dict get $bench depth_ac_db]) <= 1.0}
+    }
+} {1 1}
+
+# tt_27 gives 63.08 against 64.43 dB. Past about 60 dB the kit's quads lag
+# differently just above and just below zero drain-source voltage, which AC
+# takes at one side and the transient at both.
+test linearity-8.5 {the study's small-pilot transient depth at tt_27 within 1 dB of its AC depth} {
+    set bench [study tt_27]
+    expr {abs([dict get $bench depth_tran_db] - [dict get $bench depth_ac_db]) <= 1.0}
+} 1
 
 cleanupTests

@@ -47,7 +47,7 @@ Raising VCM to 1.0 V reaches the same depth as the chosen point but leaves the i
 | ff 70 C, high MIM, 1.14 V | 0.147 | 77.7 | 73.6 | 55.2 | 65.4 / 66.7 |
 | plan's elements, ss 0 C, high MIM, `bench/biquad_study_plan.sp` | 0.168 | 48.4 | 48.9 | 32.1 | 37.8 / 39.0 |
 
-The small-pilot transient (10 mVpp, no signal) agrees with AC within 0.3 dB wherever the depth is below 60 dB. Deeper notches differ by up to 4.1 dB, because the quads' distributed lag in the kit's models is not the same just above and just below zero drain-source voltage, which AC sees at one side and the transient at both. The worst two-tone figure is the sf 0 C crossing at 43.9 dB, 3.9 dB above the depth row's 40 dB, with amplifiers that are ideal. The hand analysis's own estimate of it is in Hand sizing, Linearity under signal (40.7 dB at sf 0 C, the least).
+The small-pilot transient (10 mVpp, no signal) agrees with AC within 0.3 dB wherever the depth is below 60 dB. Deeper notches differ by up to 4.1 dB, because the quads' distributed lag in the kit's models is not the same just above and just below zero drain-source voltage, which AC sees at one side and the transient at both. The worst two-tone figure is the sf 0 C crossing at 43.9 dB, 3.9 dB above the depth row's 40 dB, with amplifiers that are ideal. The hand analysis gives 44.3 dB there with the budget's 80 dB, 200 kHz OTA (Hand sizing, Linearity under signal), and 44.0 dB with the study's ideal amplifiers, against 43.9 dB in the study (test linearity-8.3).
 
 ## Figures the OTA must meet
 
