@@ -258,3 +258,110 @@ Small changes were planted in a copy of the design, and our own tools were used 
      - Each device data file is checked when read: G within a factor of 2 of equation 1 at every VC point, G never falling with VC, the self-admittance never below G, and 2 gA flat over VC. A number past a double is refused with its file and line, and a failed run writes no output and removes older ones.
      - ``sizing-7.1`` to ``sizing-7.8`` and ``sizing-8.1`` to ``sizing-8.11`` in ``tests/sizing.test``, ``devicedata-2.1`` in ``tests/devicedata.test``.
      - built, passing
+
+Review of the design point
+--------------------------
+
+The plan's second round (cases DR2-1 to DR2-5 in the plan's review record) found that the first design point, VCM = 0.9 V with the resistor wells on VDD and equal capacitors, could not serve the top of the tuning range, the quads' linearity under signal and the OTA's headroom at once. We answered with a new point: VCM stays 0.9 V, the resistor wells move to VCM, and integrator A is scaled by k = 6/13 (``G12`` of 6 segments, C1 of 26 units). The cases of that round are below in our words, with what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR2-1
+     - OTA B's offset was left out of integrator A's swing. It reaches A's output with (1 + GQ / G12) (gA + gB) / G, 16.1 at ff 0 C beside OTA A's 19.1.
+     - high
+     - The hand analysis counts both offsets in quadrature and OTA B's own output need (Hand sizing, Swing of integrator A). With the scaling and the wells on VCM the gains at ff 0 C are 9.9 and 12.4.
+     - ``linearity-8.2`` in ``tests/linearity.test``: both gains at tt 27 C against the biquad study bench within 5 % (0.2 to 0.3 % apart). The ``ota`` bench for the offset itself.
+     - built, passing; offset open (``lsf:bench:ota``)
+   * - DR2-2
+     - At the ss 0 C lock the cross pair had about 62 mV of overdrive against the 72 mV a side that ``G12`` carries at 10 Hz, so the notch moved about 2 % under a 200 mVpp signal (31.4 dB in the study).
+     - high
+     - Wells on VCM (cross overdrive 160 mV at ss 0 C) and k = 6/13 (``G12`` carries 33 mV a side). The hand analysis checks each quad's signal swing a side against half its cross overdrive (worst 0.38 at sf 0 C) and the depth with the signal (worst 44.3 dB at sf 0 C).
+     - The sizing's check rows, which stop ``make sizing`` and so CI when they fail; ``linearity-8.3`` (hand against the study at ss 0 C and sf 0 C within 3 dB). The study bench: 51.0 dB at ss 0 C, 43.9 dB at sf 0 C (``bench/biquad_study.sp``).
+     - built, passing; ``two_tone`` open (``lsf:bench:two_tone``)
+   * - DR2-3
+     - VCM = 1.0 V leaves the OTA's input pair no drain margin at sf 0 C unless a level shift is added.
+     - high
+     - VCM stays 0.9 V. The OTA's headroom model covers sf and fs at 0 and 70 C and the low supply (OTA requirements and the design point, Headroom).
+     - ``tests/ota_model.test`` and the ``otadata`` runs.
+     - see Headroom
+   * - DR2-4
+     - The 10 Hz signal moves G at 20 Hz, and retuning removes only the mean, leaving sidebands at 80 and 120 Hz.
+     - medium to high
+     - The study bench reports the residue at 80, 100 and 120 Hz from runs with and without the pilot. At the chosen point the worst sideband is 46.4 dB down at sf 0 C.
+     - The ``two_tone`` bench of the biquad.
+     - open (``lsf:bench:two_tone``)
+   * - DR2-5
+     - The distributed residual was said to follow channel charge, where the first-order term follows the incremental capacitance.
+     - none
+     - Not a fault: the device data takes each device's capacitance by a small-signal AC at its own bias. Hand sizing now says incremental capacitance.
+     - The distributed-lag case against the ``quad`` bench.
+     - open (``lsf:case:quad_lag``)
+
+The change was reviewed against the specification and the plan alone, with small runs of the reviewer's own (device stacks, a quad swept by ±300 mV, the biquad with ideal and one-pole amplifiers, the OTA's device operating points and the kit's diode models). It confirmed that H(s) is unchanged, that the gain lead falls by k while the bandwidth lag does not move, that the tuning range runs from 6 to 12 Hz up to 170 to 421 Hz at every corner, and that the input pair keeps 179 mV of VDS at sf 0 C. Phase margins, the CMFB loop, a transistor-level OTA in the biquad, mismatch, extraction and THD were not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR3-1
+     - ``Gin`` now limits the depth under signal. At sf 0 C it makes 71 % of the notch shift, so even a linear ``G12`` would leave 44.5 dB. With a 100 mVpp pilot its peak swing is 0.57 of its cross overdrive, and 20 mV less VCM gives 39.6 dB.
+     - high
+     - No lever of this release meets it with a wide margin: k cannot help, because ``Gin`` carries the input, 10 segments give 43.1 dB and push (gA + gB) / G to 9.95, and VCM = 0.95 V (46.9 dB) needs the level shift of DR2-3. We keep VCM = 0.9 V and list the thin margin with its best figure, 43.9 dB in the study at sf 0 C with ideal amplifiers.
+     - ``linearity-8.3`` and the ``two_tone`` bench at every corner; sf 0 C is a crossing.
+     - open (``lsf:study:two_tone_sf_0``)
+   * - DR3-2
+     - The kit's sf section moves the lvt pfet's threshold by -0.149 V against -0.090 V for ss, so sf is the slowest corner for the resistors. With the wells on VDD the top of the range at sf 0 C with high MIM was 122 Hz.
+     - high
+     - The wells on VCM take it to 170 Hz. The hand analysis runs sf 0 C and fs 0 C beside the six corners, and the ``quad`` bench at sf 0 C gives 23.9 nS against the 17.5 nS that high MIM needs.
+     - Hand sizing, Tuning range; MOS-resistor quad, Results.
+     - met
+   * - DR3-3
+     - The plan's 46.9 fF now overcompensates at tt, ff and fs (51.0 dB at ff 0 C with ideal amplifiers). 33 fF would keep 54.3 dB everywhere with ideal amplifiers.
+     - medium
+     - The hand analysis picks no capacitor at this point (48.6 dB least, sf 0 C). We keep none until the real OTA is known, because an OTA short of gain adds lead at ff, which a capacitor's lead joins (46.8 dB at ff with 33 fF and a 68 dB OTA), while without a capacitor that lead offsets the lag at ss and sf.
+     - The ``compensation`` bench and the pick on the real OTA.
+     - open (``lsf:study:compensation_margin``, ``lsf:cell:compensation_cap``)
+   * - DR3-4
+     - The wells on VCM raise (gA + gB) / G at the lock (4.83 at tt 27 C, 7.42 at ff 0 C), and with it the offset gains, the output's 2 (gA + gB) / G and the quads' noise (about 82 uVrms).
+     - medium
+     - The hand analysis takes the ratio at each corner's lock for the swing, offset and noise budgets. Quad noise is 81.0 uVrms at ff 70 C against the 70 uVrms allotment, with 100 uVrms the limit.
+     - Hand sizing, Swing of integrator A and Noise; the ``noise`` bench.
+     - open (``lsf:budget:quad_noise``, ``lsf:bench:noise``)
+   * - DR3-5
+     - The OTA candidate gives about 67 dB: the 40/1 um driver has 370 nS of gds against 13.3 uS of gm, so the second stage gives about 27 dB. The least that the budget takes is 65.9 dB.
+     - medium
+     - The OTA's second stage gets more output resistance while the sf 0 C drain margin is kept, and its bench is loaded by the 6-segment ``G12``.
+     - The ``ota`` bench at every corner.
+     - open (``lsf:bench:ota``)
+   * - DR3-6
+     - The quads' wells put about 0.5 nA (70 C) and 2.5 pF on the VCM pin, which the pin table lists as carrying no DC load. If VCM comes up after VDD or sags, the p+ junctions of all 164 segments conduct into their wells.
+     - medium
+     - The leakage, the capacitance and the rule that VCM must come up with VDD go into the biquad's pin table. The ``startup`` bench gets a case with VCM ramping late through a source impedance.
+     - The ``startup`` bench.
+     - open (``lsf:case:vcm_late``)
+   * - DR3-7
+     - The array grows by about 34,000 um2 by hand; the drawn array is 165,926 um2 against its 120,000 um2 allotment.
+     - low
+     - The block's estimate becomes about 246,000 um2 (array 165,926, quads, OTAs and routing as allotted), inside the 300,000 um2 limit. The area row holds the drawn biquad.
+     - The ``area`` row on the ``lsf_notch`` layout.
+     - open (``notch:spec:area``)
+   * - DR3-8
+     - OTA offset at ``G12``'s odd-order term moves G at 10 Hz, which puts sidebands at 90 and 110 Hz, about 56 dB down at sf 0 C at 3 sigma.
+     - low
+     - The ``two_tone`` bench reports the residue from 70 to 130 Hz.
+     - The ``two_tone`` bench.
+     - open (``lsf:bench:two_tone``)

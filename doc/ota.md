@@ -9,10 +9,10 @@ The signal common mode VCM is the block's main trade. The quads want it high, fo
 | lever | choice | what it buys | what it costs |
 | --- | --- | --- | --- |
 | VCM | 0.9 V | the input pair keeps its drain margin at sf 0 C without a level shift | nothing against the plan |
-| resistor wells (`W`) | on VCM instead of VDD | no body bias on the resistor devices, so both pairs gain about 85 mV of overdrive at ss 0 C; the cross pair's overdrive at the lock rises from 64 to 160 mV there | a larger self-admittance (gA + gB) / G, up to 7.4 at the lock; the wells load VCM with their junction leakage only |
+| resistor wells (`W`) | on VCM instead of VDD | no body bias on the resistor devices, so both pairs gain about 85 mV of overdrive at ss 0 C; the cross pair's overdrive at the lock rises from 64 to 160 mV there | a larger self-admittance (gA + gB) / G, up to 7.4 at the lock; the wells put about 0.5 nA (70 C) and 2.5 pF on the VCM pin, and VCM must come up with VDD, or the resistors' p+ junctions conduct into their wells |
 | dynamic-range scaling of integrator A | k = 6/13: `G12` of 6 segments, C1 of 26 units (43.3 pF) | integrator A's output, its swing budget and `G12`'s signal all fall by k, and so do the gain lead and `G12`'s distributed residual | 28 more MIM units a side pair, an array of 165,926 um2 against the 120,000 um2 allotted |
 | level shift between the stages | none | | kept as the next lever if the OTA's own bench shows less drain margin than the hand model |
-| output stage | p-channel common-source driver, wide and short (40/1 um), so it saturates close to VDD | | |
+| output stage | p-channel common-source driver, wide and short (40/1 um), so it saturates close to VDD | room above VCM | its gds of about 370 nS leaves the candidate near 67 dB in all, above the 65.9 dB least but short of the 80 dB aimed at, so the OTA needs more output resistance |
 | input pair and loads | 20/4 um pair, 2/16 um loads | | offset of about 1 mV sigma, see below |
 
 H(s) is unchanged by the scaling, because every term that holds C1 also holds `G12` or is scaled alike. `Gin`, `G21` and `GQ` keep 13, 13 and 9 segments, and C2 and Cf keep 12 units.
