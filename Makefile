@@ -23,9 +23,23 @@ corner_ss_70 = -process ss -temp 70 -res high -cap high
 corner_ff_0 = -process ff -temp 0 -res low -cap low
 corner_ff_70 = -process ff -temp 70 -res low -cap low
 DEVICEDATA = $(foreach corner,$(CORNERS),build/analysis/devicedata_$(corner).txt)
+
+# OTA candidate corners: the seven above, the crossings and the low supply
+corner_sf_0 = -process sf -temp 0
+corner_fs_0 = -process fs -temp 0
+corner_sf_70 = -process sf -temp 70
+corner_fs_70 = -process fs -temp 70
+corner_ss_0_lowv = $(corner_ss_0) -vdd 1.14
+corner_ff_70_lowv = $(corner_ff_70) -vdd 1.14
+OTACORNERS = $(CORNERS) sf_0 fs_0 sf_70 fs_70 ss_0_lowv ff_70_lowv
+OTADATA = $(foreach corner,$(OTACORNERS),build/analysis/otadata_$(corner).txt)
+# Candidate sizes and currents, for example OTAPARAMS="vcm=0.9 i1=0.3u i2=0.7u"
+OTAPARAMS = vcm=0.9
+# The mismatch samples need the kit's _mm section of the corner's process
+mismatch_corner = -process $(word 2,$(corner_$(1)))_mm $(wordlist 3,$(words $(corner_$(1))),$(corner_$(1)))
 INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt)
 
-.PHONY: all layout check-layout bench-quad devicedata sizing-build sizing integrator test tests signoff clean
+.PHONY: all layout check-layout bench-quad devicedata otadata sizing-build sizing integrator test tests signoff clean
 
 all: layout bench-quad
 
@@ -66,6 +80,18 @@ build/analysis/devicedata_%.txt: analysis/devicedata.sp bench/run.tcl netlist/ls
 	@mkdir -p build/analysis
 	@rm -f $@ $@.part
 	tclsh bench/run.tcl $< build/analysis/devicedata_$* $(corner_$*) > $@.part || { rm -f $@.part; exit 1; }
+	mv $@.part $@
+
+otadata: $(OTADATA)
+
+# The device figures and the mismatch samples of one corner make one table.
+# A failed run leaves no table behind.
+build/analysis/otadata_%.txt: analysis/otadata.sp analysis/otaoffset.sp bench/run.tcl
+	@mkdir -p build/analysis
+	@rm -f $@ $@.part
+	{ tclsh bench/run.tcl analysis/otadata.sp build/analysis/otadata_$* $(corner_$*) -params "$(OTAPARAMS)" \
+	    && tclsh bench/run.tcl analysis/otaoffset.sp build/analysis/otaoffset_$* $(call mismatch_corner,$*) -params "$(OTAPARAMS)"; } \
+	    > $@.part || { rm -f $@.part; exit 1; }
 	mv $@.part $@
 
 # signoff compares the committed copies with the ones built here

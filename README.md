@@ -26,6 +26,8 @@ On a fresh machine, from the top of the repository:
 
 `make layout`, `make check-layout` (guard rings and dummy rings), `make bench-quad`, `make sizing` (the hand analysis, which rewrites `doc/sizing.md` and `layout/sizes.tcl`), `make tests` and `make signoff` run the parts alone. `make clean` removes `build/`.
 
+`make otadata` simulates the OTA candidate's devices, a half circuit of its first stage and 100 mismatch samples of its input pair at thirteen corners (`build/analysis/otadata_CORNER.txt`), and `tclsh analysis/ota.tcl` turns these tables into the candidate's headroom and offset. The candidate's sizes and currents are parameters of the decks, set with `make otadata OTAPARAMS="vcm=0.9 i1=0.2u i2=0.8u"`. A changed `OTAPARAMS` does not rebuild existing tables, so remove them first.
+
 ## Cells
 
 | cell | contents | ports |
