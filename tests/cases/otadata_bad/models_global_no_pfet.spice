@@ -1,0 +1,3 @@
+* Kit model globals with the pfet coefficient left out
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03 ;  Nmos LowVt VT

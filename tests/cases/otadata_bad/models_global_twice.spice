@@ -1,0 +1,5 @@
+* Kit model globals with the nfet coefficient given twice
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03 ;  Nmos LowVt VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 ;  Pmos LowVt VT
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 6.0e-03
