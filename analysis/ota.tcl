@@ -249,7 +249,7 @@ proc sizing::ota_figures {values coefficients {shift none}} {
         sigma_vt1 $sigma1 sigma_vt3 $sigma3 \
         offset_sigma [offset_sigma $sigma1 $sigma3 $gm1_us $gm3_us] \
         offset_sigma_sim [expr {$offset_sigma_sim_mv * 1e-3}] offset_samples $offset_samples]
-    # The half circuit with an nfet_01v8_lvt follower has no solution to compare
+    # analysis/otadata.sp has no half circuit with the nfet_01v8_lvt follower
     switch -- $shift {
         none {
             dict set figures pair_vds_sim $pair_vds_sim_v

@@ -89,8 +89,9 @@ rhold d5 vcm {rhold}
 xhalf vdd vcm hx hs hd5 hx otahalf
 
 * The same half with the nfet_03v3_nvt follower between the stages. An
-* nfet_01v8_lvt follower would need the first-stage output above VDD at
-* every corner, so that half has no solution to check.
+* nfet_01v8_lvt follower's VGS exceeds VSG5 at most corners, which puts the
+* first-stage output above VDD, so that half is left out: its loop would
+* only run into its limit and make the operating point harder to find.
 .subckt otahalfnvt vdd vcm x s d5 g5
 xhalf vdd vcm x s d5 g5 otahalf
 xfollower vdd x g5 0 sky130_fd_pr__nfet_03v3_nvt w={wf} l={lf}
