@@ -114,8 +114,8 @@ build/analysis/otadata_%.txt: analysis/otadata.sp analysis/otaoffset.sp bench/ru
 	mv $@.part $@
 
 # signoff compares the committed copies with the ones built here
-sizing-build: $(DEVICEDATA)
-	tclsh analysis/sizing.tcl -data build/analysis -doc build/analysis/sizing.md -sizes build/analysis/sizes.tcl
+sizing-build: $(DEVICEDATA) $(OTADATA)
+	tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -doc build/analysis/sizing.md -sizes build/analysis/sizes.tcl
 
 sizing: sizing-build
 	cp build/analysis/sizing.md doc/sizing.md

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] models.tcl]
 source [file join [file dirname [info script]] compensation.tcl]
 source [file join [file dirname [info script]] linearity.tcl]
+source [file join [file dirname [info script]] ota.tcl]
 
 proc sizing::cell_name {w l n} {
     set name_w [string map {. p} [format %g $w]]
@@ -57,11 +58,15 @@ proc sizing::doc_text {result command} {
     variable interference_vpp
     variable swing_aim
     variable offset_sigmas
+    variable range_high_hz
+    variable pair_margin_min_v
+    variable load_margin_min_v
     set options [dict get $result options]
     set design [dict get $result design]
     set corners [dict get $result corners]
     set compensation [dict get $result compensation]
-    set ota [dict get $result ota]
+    set ota [dict get $result least]
+    set amplifier [dict get $result amplifier]
     dict with options {}
     set n [dict get $design n]
     set nq [dict get $design nq]
@@ -228,8 +233,9 @@ proc sizing::doc_text {result command} {
     lappend text $run
 
     lappend text "## Swing of integrator A"
-    lappend text [format "Integrator A's swing a side adds GQ / G12 of the output's signal, k of the input's interference at the notch, and the %g sigma input offsets of both OTAs. At DC the self-admittance on each virtual ground works against the feedback, so OTA A's offset reaches integrator A's output with a gain of 2 (GQ / G12) (gA + gB) / G and OTA B's with (1 + GQ / G12) (gA + gB) / G, taken in quadrature. The filter's output carries 2 (gA + gB) / G of OTA A's offset and none of OTA B's. The input offset sigma of each OTA is taken as %g mV." \
-        $offset_sigmas ${-offset_mv}]
+    lappend text [format "Integrator A's swing a side adds GQ / G12 of the output's signal, k of the input's interference at the notch, and the %g sigma input offsets of both OTAs. At DC the self-admittance on each virtual ground works against the feedback, so OTA A's offset reaches integrator A's output with a gain of 2 (GQ / G12) (gA + gB) / G and OTA B's with (1 + GQ / G12) (gA + gB) / G, taken in quadrature. The filter's output carries 2 (gA + gB) / G of OTA A's offset and none of OTA B's. %s" \
+        $offset_sigmas [expr {$amplifier eq "" ? [format "The input offset sigma of each OTA is taken as %g mV." ${-offset_mv}]
+            : "The input offset sigma of each OTA is the candidate's own at the corner (OTA headroom and offset below)."}]]
     set rows {}
     dict for {corner figures} $corners {
         set need [dict get $figures need]
@@ -241,6 +247,28 @@ proc sizing::doc_text {result command} {
     }
     lappend text [table_text {corner {(gA + gB) / G} {OTA A offset gain} {OTA B offset gain} {signal share (mV)} {interference (mV)} {offsets (mV)} {integrator A need (mV)} {output need (mV)}} $rows]
     lappend text $run
+
+    if {$amplifier ne ""} {
+        lappend text "## Margins at the design point"
+        lappend text [format "Each claim on VCM at every corner of the hand analysis, as the margin past its limit: the top of the tuning range over %g Hz, the depth at the lock and with the largest signal over %g dB, each quad's signal swing a side under %g of its cross overdrive, integrator A's and the output's swing need under the candidate OTA's room above VCM, and the OTA's input pair drain and load margins over %g mV. A negative figure is a claim that fails." \
+            $range_high_hz $depth_min_db $swing_aim [expr {$pair_margin_min_v * 1e3}]]
+        set rows {}
+        dict for {corner figures} $corners {
+            set device [dict get $figures amplifier]
+            lappend rows [list $corner \
+                [format %.0f [expr {100 * ([dict get $figures top] / $range_high_hz - 1)}]] \
+                [format %.1f [expr {[dict get $figures depth] - $depth_min_db}]] \
+                [format %.1f [expr {[dict get $figures depth_signal] - $depth_min_db}]] \
+                [format %.2f [expr {$swing_aim - [dict get $figures swing_ratio]}]] \
+                [format %.0f [expr {[dict get $figures room_a] * 1e3}]] \
+                [format %.0f [expr {[dict get $figures room_out] * 1e3}]] \
+                [format %.0f [expr {([dict get $device pair_margin] - $pair_margin_min_v) * 1e3}]] \
+                [format %.0f [expr {([dict get $device load_margin] - $load_margin_min_v) * 1e3}]]]
+        }
+        lappend text [table_text {corner {top of range (%)} {depth at lock (dB)} {depth with signal (dB)} {quad swing} {integrator A swing (mV)} {output swing (mV)} {pair drain (mV)} {load (mV)}} $rows]
+        lappend text $run
+        lappend text [string trimright [ota_section $amplifier $command] \n]
+    }
 
     lappend text "## Noise"
     lappend text [format "Every device of a quad adds 4kT g of current noise into its virtual ground, so each quad puts 4kT 2 (gA + gB) into the differential current there. Integrator A's noise reaches the output through G12 / D(s) and integrator B's through s C1 / D(s), with D(s) = s^2 C1 C2 + s C1 GQ + G12 G21. The table gives the differential output noise integrated from %g to %g Hz at the lock, against the quads' allotment of %g uVrms." \

@@ -104,3 +104,20 @@ proc sizing::swing_row {ratios} {
     lassign [pick $ratios greatest] corner value
     check_row "quad swing over cross overdrive" "<= $swing_aim" $corner $value [expr {$value <= $swing_aim}]
 }
+
+# Integrator A's and the output's swing need a side at one corner, with
+# both OTAs at the same input offset sigma
+proc sizing::corner_swing {design ratio sigma} {
+    variable signal_vpp
+    variable interference_vpp
+    set side [expr {$signal_vpp / 4}]
+    set gq_g12 [expr {double([dict get $design n12]) / [dict get $design nq]}]
+    set need [swing_need $gq_g12 [dict get $design k] $ratio $sigma $sigma $side [expr {$interference_vpp / 4}]]
+    list $need [output_need $ratio $sigma $side]
+}
+
+# Room left between an OTA's output range and a swing need, in mV
+proc sizing::room_row {name rooms} {
+    lassign [pick $rooms least] corner value
+    check_row $name ">= 0 mV" $corner [expr {$value * 1e3}] [expr {$value >= 0}]
+}

@@ -4,7 +4,7 @@
 
 * The same parameters as analysis/otadata.sp, so that one set of -params serves both
 .param vdd=1.2 vcm=0.9 follower=0 loopgain=1e4 rhold=1g knee=0.025
-.param w1=5 l1=4 nf1=4 i1=0.25u w2=4 l2=8 w3=2 l3=16 w5=40 l5=1 i2=0.75u w6=2 l6=8
+.param w1=5 l1=4 nf1=4 i1=0.25u w2=4 l2=8 w3=16 l3=16 w5=40 l5=2 i2=0.75u w6=2 l6=8
 .param wf=10 lf=0.5 ifollow=0.25u
 .param itail={2*i1}
 .param gatemid={vdd/2} gatespan={vdd/2+0.2} gategain={loopgain/(vdd/2+0.2)}

@@ -26,6 +26,7 @@ namespace eval sizing {
         -mim_side_um 30.0
         -g12_n 6
         -offset_mv 1.0
+        -ota {}
     }
 }
 
@@ -33,6 +34,7 @@ source [file join [file dirname [info script]] devicedata.tcl]
 source [file join [file dirname [info script]] models.tcl]
 source [file join [file dirname [info script]] compensation.tcl]
 source [file join [file dirname [info script]] linearity.tcl]
+source [file join [file dirname [info script]] ota.tcl]
 source [file join [file dirname [info script]] document.tcl]
 
 # Limits of the inputs
@@ -184,9 +186,7 @@ proc sizing::corner_figures {corner values nominal_values design options} {
     # Swing a side: the quads and integrator A
     set side [expr {$signal_amplitude / 2}]
     set interference_side [expr {$interference_vpp / 4}]
-    set sigma [expr {${-offset_mv} * 1e-3}]
-    set need [swing_need $gq_g12 $k $self_ratio $sigma $sigma $side $interference_side]
-    set output_need [output_need $self_ratio $sigma $side]
+    lassign [corner_swing $design $self_ratio [expr {${-offset_mv} * 1e-3}]] need output_need
 
     set gm [expr {[dict get $values gmid_nfet_per_v] * [dict get $values nfet_id_ua] * 1e-6}]
 
@@ -250,7 +250,7 @@ proc sizing::column {corners name} {
     return $values
 }
 
-proc sizing::analyse {data options} {
+proc sizing::analyse {data options {ota {}}} {
     variable pi
     variable nominal
     variable defaults
@@ -289,18 +289,40 @@ proc sizing::analyse {data options} {
         [list [depth_row [column $corners depth]] [phase_row [column $corners phase_compensated]] \
             [signal_depth_row [column $corners depth_signal]] [swing_row [column $corners swing_ratio]]]]
 
+    # The OTA's own offset and room at each corner, where its data have the corner
+    if {$ota ne ""} {
+        foreach corner [dict keys $corners] {
+            if {![dict exists $ota corners $corner]} {
+                error "the OTA data have no corner $corner"
+            }
+            set amplifier [dict get $ota corners $corner]
+            set figures [dict get $corners $corner]
+            lassign [corner_swing $design [dict get $figures self_ratio] [dict get $amplifier offset_sigma]] need output_need
+            dict set corners $corner need $need
+            dict set corners $corner output_need $output_need
+            dict set corners $corner room_a [expr {[dict get $amplifier room_above] - [dict get $need total]}]
+            dict set corners $corner room_out [expr {[dict get $amplifier room_above] - $output_need}]
+            dict set corners $corner amplifier $amplifier
+        }
+        lappend checks [room_row "integrator A's swing within the OTA" [column $corners room_a]] \
+            [room_row "output swing within the OTA" [column $corners room_out]]
+        set checks [concat $checks [lmap check [dict get $ota checks] {
+            dict set check value [expr {[dict get $check value] * 1e3}]
+        }]]
+    }
+
     # Least OTA figures that keep each term within the allotment alone
     set allotment [radians $phase_allotment_deg]
     lassign [pick [column $corners self_ratio] greatest] ratio_corner ratio_value
     lassign [pick [column $corners gm] least] gm_corner gm_value
-    set ota [dict create \
+    set least [dict create \
         a0_least [expr {2 * [dict get $design k] * $ratio_value / $allotment}] ratio_corner $ratio_corner \
         fu_least [expr {[dict get $options -f0_hz] / ([dict get $options -beta] * $allotment)}] \
         gm_least $gm_value gm_corner $gm_corner \
         miller_f [expr {$gm_value / (2 * $pi * [dict get $options -fu_hz])}]]
 
     dict create options $options design $design corners $corners compensation $compensation \
-        checks $checks ota $ota data_nominal $nominal_values \
+        checks $checks least $least amplifier $ota data_nominal $nominal_values \
         picks [dict create noise [pick [column $corners noise] greatest] \
             top [pick [column $corners top] least] bottom [pick [column $corners bottom] greatest] \
             depth [pick [column $corners depth] least]] \
@@ -323,7 +345,7 @@ proc sizing::main {arguments} {
     variable defaults
     variable all_corners
     if {[llength $arguments] % 2} {
-        error "usage: tclsh analysis/sizing.tcl ?-data DIR? ?-doc FILE? ?-sizes FILE? ?-a0 A0? ?-fu_hz HZ? ?-beta B? ?-vc V? ?-c_pf PF? ?-f0_hz HZ? ?-w_um UM? ?-l_um UM? ?-qp QP? ?-mim_side_um UM? ?-corners LIST?"
+        error "usage: tclsh analysis/sizing.tcl ?-data DIR? ?-doc FILE? ?-sizes FILE? ?-a0 A0? ?-fu_hz HZ? ?-beta B? ?-vc V? ?-c_pf PF? ?-f0_hz HZ? ?-w_um UM? ?-l_um UM? ?-qp QP? ?-mim_side_um UM? ?-g12_n N? ?-offset_mv MV? ?-ota DIR? ?-corners LIST?"
     }
     set options [dict merge $defaults $arguments]
     foreach {name path} {-data build/analysis -doc build/analysis/sizing.md -sizes build/analysis/sizes.tcl} {
@@ -364,7 +386,12 @@ proc sizing::remove_outputs {paths} {
 proc sizing::size {options command} {
     check_options $options
     set data [load_corners [dict get $options -data] [dict get $options -corners]]
-    set result [analyse $data $options]
+    set ota {}
+    if {[dict get $options -ota] ne ""} {
+        variable ota_corners
+        set ota [ota_analyse [load_ota_corners [dict get $options -ota] $ota_corners] [mismatch_coefficients]]
+    }
+    set result [analyse $data $options $ota]
 
     set failed 0
     foreach check [dict get $result checks] {

@@ -294,4 +294,44 @@ test linearity-8.5 {the study's small-pilot transient depth at tt_27 within 1 dB
     expr {abs([dict get $bench depth_tran_db] - [dict get $bench depth_ac_db]) <= 1.0}
 } 1
 
+# The OTA's room against the swing needs
+
+# GQ / G12 = 6 / 9, k = 6 / 13 and a ratio of 4.84 at 1 mV sigma:
+# 33.333 + 23.077 mV, gains 6.4533 and 8.0667, 3 hypot = 30.991 mV, total
+# 87.401 mV; the output 50 + 3 x 2 x 4.84 = 79.04 mV
+test linearity-9.1 {a corner's swing needs against the hand figures} {
+    lassign [sizing::corner_swing {n12 6 nq 9 k 0.461538461538} 4.84 1e-3] need output
+    list [format %.3f [expr {[dict get $need total] * 1e3}]] [format %.2f [expr {$output * 1e3}]]
+} {87.401 79.04}
+
+test linearity-9.2 {the room row fails 1 uV short and passes at zero, in either corner order} {
+    list [dict get [sizing::room_row x {a 0.0 b -1e-6}] pass] [dict get [sizing::room_row x {b -1e-6 a 0.0}] corner] \
+        [dict get [sizing::room_row x {a 0.0 b 0.002}] pass] [dict get [sizing::room_row x {b 0.002 a 0.001}] corner]
+} {0 b 1 a}
+
+set ota_good [file join $cases otadata]
+set ota [sizing::ota_analyse [sizing::load_ota_corners $ota_good $sizing::ota_corners] [sizing::mismatch_coefficients]]
+
+test linearity-9.3 {with OTA data the swing takes each corner's own offset sigma and the room above VCM} {
+    set with [sizing::analyse $data {} $ota]
+    set figures [dict get $with corners ff_0]
+    set amplifier [dict get $ota corners ff_0]
+    lassign [sizing::corner_swing [dict get $with design] [dict get $figures self_ratio] [dict get $amplifier offset_sigma]] need
+    list [expr {abs([dict get $figures need total] - [dict get $need total]) < 1e-12}] \
+        [expr {abs([dict get $figures room_a] - ([dict get $amplifier room_above] - [dict get $need total])) < 1e-12}] \
+        [llength [lsearch -all -index 1 [dict get $with checks] {integrator A's swing within the OTA}]]
+} {1 1 1}
+
+test linearity-9.4 {OTA data without one of the sizing's corners fail} {
+    error_of {sizing::analyse $data {} [dict set ota corners [dict remove [dict get $ota corners] sf_0]]}
+} {the OTA data have no corner sf_0}
+
+test linearity-9.5 {the sizing command with an OTA folder that does not exist fails and writes nothing} {
+    set doc [file join $scratch noota.md]
+    set sizes [file join $scratch noota.tcl]
+    file delete -force $doc $sizes
+    lassign [run_sizing -data $good -ota [file join $scratch no_such_folder] -doc $doc -sizes $sizes] status output
+    list $status [file exists $doc] [file exists $sizes]
+} {1 0 0}
+
 cleanupTests

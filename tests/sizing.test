@@ -394,7 +394,7 @@ test sizing-7.8 {the built device data gives the committed doc/sizing.md and lay
     lassign [stale_outputs built] doc sizes
     set here [pwd]
     cd $root
-    set status [catch {exec tclsh analysis/sizing.tcl -data build/analysis -doc $doc -sizes $sizes 2>@1} output]
+    set status [catch {exec tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -doc $doc -sizes $sizes 2>@1} output]
     cd $here
     set same {}
     foreach {built committed} [list $doc [file join $root doc sizing.md] $sizes [file join $root layout sizes.tcl]] {

@@ -12,8 +12,8 @@ The signal common mode VCM is the block's main trade. The quads want it high, fo
 | resistor wells (`W`) | on VCM instead of VDD | no body bias on the resistor devices, so both pairs gain about 85 mV of overdrive at ss 0 C; the cross pair's overdrive at the lock rises from 64 to 160 mV there | a larger self-admittance (gA + gB) / G, up to 7.4 at the lock; the wells put about 0.5 nA (70 C) and 2.5 pF on the VCM pin, and VCM must come up with VDD, or the resistors' p+ junctions conduct into their wells |
 | dynamic-range scaling of integrator A | k = 6/13: `G12` of 6 segments, C1 of 26 units (43.3 pF) | integrator A's output, its swing budget and `G12`'s signal all fall by k, and so do the gain lead and `G12`'s distributed residual | 28 more MIM units a side pair, an array of 165,926 um2 against the 120,000 um2 allotted |
 | level shift between the stages | none | | kept as the next lever if the OTA's own bench shows less drain margin than the hand model |
-| output stage | p-channel common-source driver, wide and short (40/1 um), so it saturates close to VDD | room above VCM | its gds of about 370 nS leaves the candidate near 67 dB in all, above the 65.9 dB least but short of the 80 dB aimed at, so the OTA needs more output resistance |
-| input pair and loads | 20/4 um pair, 2/16 um loads | | offset of about 1 mV sigma, see below |
+| output stage | p-channel common-source driver of 40/2 um in weak inversion, so it saturates within about 50 mV of VDD | 229 to 247 mV of room above VCM at 1.2 V | the 40/1 um driver first tried had about 370 nS of gds, which left the candidate near 67 dB in all, so the OTA needs more output resistance than this candidate gives |
+| input pair and loads | 20/4 um pair at 0.25 uA a side, 16/16 um loads | offset of 0.97 to 1.00 mV sigma | the wide loads take 256 um2 a side |
 
 H(s) is unchanged by the scaling, because every term that holds C1 also holds `G12` or is scaled alike. `Gin`, `G21` and `GQ` keep 13, 13 and 9 segments, and C2 and Cf keep 12 units.
 
@@ -49,6 +49,20 @@ Raising VCM to 1.0 V reaches the same depth as the chosen point but leaves the i
 
 The small-pilot transient (10 mVpp, no signal) agrees with AC within 0.3 dB wherever the depth is below 60 dB. Deeper notches differ by up to 4.1 dB, because the quads' distributed lag in the kit's models is not the same just above and just below zero drain-source voltage, which AC sees at one side and the transient at both. The worst two-tone figure is the sf 0 C crossing at 43.9 dB, 3.9 dB above the depth row's 40 dB, with amplifiers that are ideal. The hand analysis gives 44.3 dB there with the budget's 80 dB, 200 kHz OTA (Hand sizing, Linearity under signal), and 44.0 dB with the study's ideal amplifiers, against 43.9 dB in the study (test linearity-8.3).
 
+## Headroom
+
+The hand analysis holds a candidate OTA against the headroom at every corner and crossing (Hand sizing, OTA headroom and offset, from `make otadata`): an `nfet_01v8_lvt` pair of 20/4 um at I1 = 0.25 uA a side with a 4/8 um tail, `pfet_01v8_lvt` loads of 16/16 um whose gates the common-mode feedback drives, `pfet_01v8_lvt` drivers of 40/2 um at I2 = 0.75 uA and `nfet_01v8_lvt` sinks of 2/8 um. Without a level shift the first-stage output sits one driver VSG below VDD, and that VSG is what moves: in weak inversion it runs from 199 mV at fs 70 C to 621 mV at sf 0 C. A high VSG squeezes the input pair's drain, a low one the load's.
+
+| figure | limit | worst | corner |
+| --- | --- | --- | --- |
+| input pair drain margin, VDS - VDSAT | 50 mV | 84 mV | sf 0 C |
+| load margin, VSG5 - VDSAT3 | 50 mV | 70 mV | fs 70 C |
+| tail margin | 50 mV | 325 mV | fs 0 C |
+| room above VCM | integrator A's need | 229 mV at 1.2 V, 170 mV at 1.14 V | fs 70 C, ff 70 C |
+| input offset sigma | 1 mV taken by the budget | 1.00 mV (0.94 mV in 100 fixed-seed mismatch samples) | sf 0 C |
+
+The first candidate, with 2/16 um loads and a 40/1 um driver, failed the load margin at five of thirteen corners (-239 mV at fs 70 C), because the narrow loads need about 0.25 V of VDSAT. A wider or longer driver, other splits of I1 and I2 within the same 2 uA, and an `nfet_03v3_nvt` or `nfet_01v8_lvt` follower between the stages were each tried; none passed both the pair at sf 0 C and the load at fs 70 C. The native follower has a negative VGS (-0.13 to -0.40 V), so it lowers the first-stage output rather than raising it, and the lvt follower raises it past the load's room. Widening the loads to 16 um and lengthening the driver to 2 um passes both. This is the candidate the OTA of the next step starts from, and the hand model's pair VDS agrees with a half circuit of the first stage within 0.1 mV at every corner.
+
 ## Figures the OTA must meet
 
 | figure | requirement, loaded, at every corner |
@@ -57,9 +71,9 @@ The small-pilot transient (10 mVpp, no signal) agrees with AC within 0.3 dB wher
 | unity-gain frequency | 200 kHz aimed at; 28.6 kHz is the least for the bandwidth lag |
 | phase margin, differential and common-mode loops | 60 degrees or more |
 | supply current, CMFB and start-up included | 3 uA or less |
-| input offset sigma | 1 mV or less, the figure the swing budget takes |
-| output swing of integrator A, per side | 104 mV at ff 0 C with 1 mV offset sigma (Hand sizing, Swing of integrator A) |
-| output swing of integrator B, per side | 95 mV at ff 0 C |
+| input offset sigma | about 1 mV, as the candidate gives (the swing budget takes each corner's own) |
+| output swing of integrator A, per side | 103 mV at ff 0 C (Hand sizing, Swing of integrator A), against 242 mV of the candidate's room there |
+| output swing of integrator B, per side | 94 mV at ff 0 C |
 
 ## Output swing
 
