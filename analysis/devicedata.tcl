@@ -57,13 +57,15 @@ proc sizing::required_names {} {
     return $names
 }
 
-proc sizing::read_device_data {path} {
-    variable vc_points_mv
+# Lines of name = value, blank lines and # comments, as a dict of values and
+# a dict of the line each came from. kind names the file in errors and
+# writer the deck that makes it.
+proc sizing::read_table {path kind writer} {
     if {![file exists $path]} {
-        error "device data file $path is missing (analysis/devicedata.sp writes it)"
+        error "$kind file $path is missing ($writer)"
     }
     if {[catch {open $path} handle]} {
-        error "cannot read device data file $path: $handle"
+        error "cannot read $kind file $path: $handle"
     }
     set text [read $handle]
     close $handle
@@ -90,8 +92,14 @@ proc sizing::read_device_data {path} {
         dict set lines $name $number
     }
     if {![dict size $values]} {
-        error "device data file $path is empty"
+        error "$kind file $path is empty"
     }
+    list $values $lines
+}
+
+proc sizing::read_device_data {path} {
+    variable vc_points_mv
+    lassign [read_table $path "device data" "analysis/devicedata.sp writes it"] values lines
 
     set missing {}
     foreach name [required_names] {

@@ -36,36 +36,7 @@ proc sizing::ota_follower_names {} {
 proc sizing::read_ota_data {path} {
     variable offset_bias_spread_v
     variable offset_samples_min
-    if {![file exists $path]} {
-        error "OTA data file $path is missing (analysis/otadata.sp and analysis/otaoffset.sp write it)"
-    }
-    if {[catch {open $path} handle]} {
-        error "cannot read OTA data file $path: $handle"
-    }
-    set text [read $handle]
-    close $handle
-
-    set values {}
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string match #* $line]} {
-            continue
-        }
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]} {
-            error "$path line $number: cannot parse '$line' (expected name = value)"
-        }
-        if {[dict exists $values $name]} {
-            error "$path line $number: $name is given twice"
-        }
-        dict set values $name [number $value "$path line $number: $name ="]
-        dict set lines $name $number
-    }
-    if {![dict size $values]} {
-        error "OTA data file $path is empty"
-    }
+    lassign [read_table $path "OTA data" "analysis/otadata.sp and analysis/otaoffset.sp write it"] values lines
 
     set missing {}
     foreach name [ota_required_names] {
