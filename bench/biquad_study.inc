@@ -88,6 +88,14 @@ alter v.xamplifierb.voffset ac = 0
 alter vpilotp ac = 0.5
 alter vpilotn ac = 0.5
 
+* Integrator A's share of the output at 10 Hz and of the input at 100 Hz
+ac lin 1 10 10
+let share = abs(v(aoutp) - v(aoutn)) / abs(v(outp) - v(outn))
+echo "integrator_a_share_10hz = $&share"
+ac lin 1 100 100
+let share = abs(v(aoutp) - v(aoutn)) / abs(v(inp) - v(inn))
+echo "integrator_a_share_100hz = $&share"
+
 * Small-signal depth at the lock, against the gain at 0.1 Hz
 ac lin 1 0.1 0.1
 let gain = abs(v(outp) - v(outn))

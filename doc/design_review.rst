@@ -278,7 +278,7 @@ The plan's second round (cases DR2-1 to DR2-5 in the plan's review record) found
      - OTA B's offset was left out of integrator A's swing. It reaches A's output with (1 + GQ / G12) (gA + gB) / G, 16.1 at ff 0 C beside OTA A's 19.1.
      - high
      - The hand analysis counts both offsets in quadrature and OTA B's own output need (Hand sizing, Swing of integrator A). With the scaling and the wells on VCM the gains at ff 0 C are 9.9 and 12.4.
-     - ``linearity-8.2`` in ``tests/linearity.test``: both gains at tt 27 C against the biquad study bench within 5 % (0.2 to 0.3 % apart). The ``ota`` bench for the offset itself.
+     - ``linearity-8.2`` in ``tests/linearity.test``: both gains at tt 27 C against the biquad study bench within 5 % (0.2 to 0.3 % apart), and ``linearity-8.7``: integrator A's shares of the output and the input against the study. The ``ota`` bench for the offset itself.
      - built, passing; offset open (``lsf:bench:ota``)
    * - DR2-2
      - At the ss 0 C lock the cross pair had about 62 mV of overdrive against the 72 mV a side that ``G12`` carries at 10 Hz, so the notch moved about 2 % under a 200 mVpp signal (31.4 dB in the study).

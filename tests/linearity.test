@@ -294,6 +294,29 @@ test linearity-8.5 {the study's small-pilot transient depth at tt_27 within 1 dB
     expr {abs([dict get $bench depth_tran_db] - [dict get $bench depth_ac_db]) <= 1.0}
 } 1
 
+# Hand 0.3510 V at the tt_27 lock (VCM - VC - |V_T| = 0.9 - 0.1267 - 0.4222);
+# the operating point of the first cross segment gives 0.3511 V
+test linearity-8.6 {the cross overdrive at the tt_27 lock against a quad's operating point within 10 %, and twice or half of it not} {
+    set hand [dict get $result corners tt_27 cross]
+    set measured [dict get [bench_values [file join $cases cross_overdrive.sp] [file join $scratch cross_overdrive] \
+        -params "vc=[format %.4f [dict get $result corners tt_27 vc_lock]]"] cross_overdrive_v]
+    list [within $hand $measured 0.10] [within [expr {2 * $hand}] $measured 0.10] [within [expr {$hand / 2}] $measured 0.10]
+} {1 0 0}
+
+# Integrator A carries GQ / G12 = 0.6667 of the output (0.6735 in the study
+# at 10 Hz, where C2 adds to GQ) and k = 0.4615 of the input at the notch
+# (0.4619 at 100 Hz)
+test linearity-8.7 {integrator A's shares of the output and of the input against the study within 5 %, and twice or half not} {
+    set design [dict get $result design]
+    set bench [study tt_27]
+    set rows {}
+    foreach {hand measured} [list [expr {double([dict get $design n12]) / [dict get $design nq]}] [dict get $bench integrator_a_share_10hz] \
+            [dict get $design k] [dict get $bench integrator_a_share_100hz]] {
+        lappend rows [within $hand $measured 0.05] [within [expr {2 * $hand}] $measured 0.05] [within [expr {$hand / 2}] $measured 0.05]
+    }
+    set rows
+} {1 0 0 1 0 0}
+
 # The OTA's room against the swing needs
 
 # GQ / G12 = 6 / 9, k = 6 / 13 and a ratio of 4.84 at 1 mV sigma:
