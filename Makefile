@@ -28,14 +28,12 @@ corner_sf_0 = -process sf -temp 0
 corner_fs_0 = -process fs -temp 0
 DEVICEDATA = $(foreach corner,$(CORNERS),build/analysis/devicedata_$(corner).txt)
 
-# OTA candidate corners: the seven above, the crossings and the low supply
-corner_sf_0 = -process sf -temp 0
-corner_fs_0 = -process fs -temp 0
+# OTA candidate corners: the nine above, the crossings at 70 C and the low supply
 corner_sf_70 = -process sf -temp 70
 corner_fs_70 = -process fs -temp 70
 corner_ss_0_lowv = $(corner_ss_0) -vdd 1.14
 corner_ff_70_lowv = $(corner_ff_70) -vdd 1.14
-OTACORNERS = $(CORNERS) sf_0 fs_0 sf_70 fs_70 ss_0_lowv ff_70_lowv
+OTACORNERS = $(CORNERS) sf_70 fs_70 ss_0_lowv ff_70_lowv
 OTADATA = $(foreach corner,$(OTACORNERS),build/analysis/otadata_$(corner).txt)
 # Candidate sizes and currents, for example OTAPARAMS="vcm=0.9 i1=0.3u i2=0.7u"
 OTAPARAMS = vcm=0.9

@@ -77,26 +77,16 @@ proc sizing::output_need {ratio sigma_a signal} {
 }
 
 # Bend of an n-segment quad at vc, in percent, from the device data's table
-# from 10 mV up. Below the first point the first value holds.
 proc sizing::bend {values segments vc} {
-    variable vc_points_mv
     variable bend_segments
     if {$segments ni $bend_segments} {
         error "the device data bends only quads of [join $bend_segments { and }] segments, not $segments"
     }
-    set prefix g_bend_n${segments}_pct
-    set first [lindex $vc_points_mv 0]
-    set table [list 0.0 [dict get $values ${prefix}_$first]]
-    foreach point $vc_points_mv {
-        lappend table [expr {$point / 1000.0}] [dict get $values ${prefix}_$point]
-    }
-    interpolate $table $vc
+    interpolate [vc_table $values g_bend_n${segments}_pct] $vc
 }
 
 proc sizing::signal_depth_row {depths} {
-    variable depth_min_db
-    lassign [pick $depths least] corner value
-    check_row "depth with the 10 Hz signal" ">= $depth_min_db dB" $corner $value [expr {$value >= $depth_min_db}]
+    depth_row $depths "depth with the 10 Hz signal"
 }
 
 proc sizing::swing_row {ratios} {

@@ -50,7 +50,11 @@ proc sizing::vc_table {values prefix} {
             set start [dict get $values cwell_direct_ff_um2]
         }
         default {
-            error "no table $prefix"
+            # A bend table holds its first value below the first point
+            if {![regexp {^g_bend_n[0-9]+_pct$} $prefix]} {
+                error "no table $prefix"
+            }
+            set start [dict get $values ${prefix}_$first]
         }
     }
     set table [list 0.0 $start]
@@ -226,10 +230,10 @@ proc sizing::range_rows {bottoms tops} {
             [expr {$high_value >= $range_high_hz}]]
 }
 
-proc sizing::depth_row {depths} {
+proc sizing::depth_row {depths {name "depth at the lock"}} {
     variable depth_min_db
     lassign [pick $depths least] corner value
-    check_row "depth at the lock" ">= $depth_min_db dB" $corner $value [expr {$value >= $depth_min_db}]
+    check_row $name ">= $depth_min_db dB" $corner $value [expr {$value >= $depth_min_db}]
 }
 
 proc sizing::phase_row {phases} {

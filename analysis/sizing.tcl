@@ -183,10 +183,9 @@ proc sizing::corner_figures {corner values nominal_values design options} {
     set shift [notch_shift $shift_in $shift_12]
     set cross [cross_overdrive [dict get $values vcm_v] [dict get $values vth_v] $vc_lock]
 
-    # Swing a side: the quads and integrator A
+    # Signal a side on each quad, and Gin's with the interference added
     set side [expr {$signal_amplitude / 2}]
     set interference_side [expr {$interference_vpp / 4}]
-    lassign [corner_swing $design $self_ratio [expr {${-offset_mv} * 1e-3}]] need output_need
 
     set gm [expr {[dict get $values gmid_nfet_per_v] * [dict get $values nfet_id_ua] * 1e-6}]
 
@@ -201,7 +200,6 @@ proc sizing::corner_figures {corner values nominal_values design options} {
         shift_in $shift_in shift_12 $shift_12 shift $shift cross $cross \
         swing_ratio [expr {$cross > 0 ? $side / $cross : ""}] \
         swing_ratio_both [expr {$cross > 0 ? ($side + $interference_side) / $cross : ""}] \
-        need $need output_need $output_need \
         beta_estimate $beta_estimate noise $noise gm $gm
 }
 
@@ -289,17 +287,25 @@ proc sizing::analyse {data options {ota {}}} {
         [list [depth_row [column $corners depth]] [phase_row [column $corners phase_compensated]] \
             [signal_depth_row [column $corners depth_signal]] [swing_row [column $corners swing_ratio]]]]
 
-    # The OTA's own offset and room at each corner, where its data have the corner
-    if {$ota ne ""} {
-        foreach corner [dict keys $corners] {
+    # Swing needs, with the OTA's own offset and room at each corner where
+    # OTA data are given, and with -offset_mv where not
+    foreach corner [dict keys $corners] {
+        set sigma [expr {[dict get $options -offset_mv] * 1e-3}]
+        if {$ota ne ""} {
             if {![dict exists $ota corners $corner]} {
                 error "the OTA data have no corner $corner"
             }
+            set sigma [dict get $ota corners $corner offset_sigma]
+        }
+        lassign [corner_swing $design [dict get $corners $corner self_ratio] $sigma] need output_need
+        dict set corners $corner need $need
+        dict set corners $corner output_need $output_need
+    }
+    if {$ota ne ""} {
+        foreach corner [dict keys $corners] {
             set amplifier [dict get $ota corners $corner]
-            set figures [dict get $corners $corner]
-            lassign [corner_swing $design [dict get $figures self_ratio] [dict get $amplifier offset_sigma]] need output_need
-            dict set corners $corner need $need
-            dict set corners $corner output_need $output_need
+            set need [dict get $corners $corner need]
+            set output_need [dict get $corners $corner output_need]
             dict set corners $corner room_a [expr {[dict get $amplifier room_above] - [dict get $need total]}]
             dict set corners $corner room_out [expr {[dict get $amplifier room_above] - $output_need}]
             dict set corners $corner amplifier $amplifier

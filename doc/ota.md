@@ -9,10 +9,10 @@ The signal common mode VCM is the block's main trade. The quads want it high, fo
 | lever | choice | what it buys | what it costs |
 | --- | --- | --- | --- |
 | VCM | 0.9 V | the input pair keeps its drain margin at sf 0 C without a level shift | nothing against the plan |
-| resistor wells (`W`) | on VCM instead of VDD | no body bias on the resistor devices, so both pairs gain about 85 mV of overdrive at ss 0 C; the cross pair's overdrive at the lock rises from 64 to 160 mV there | a larger self-admittance (gA + gB) / G, up to 7.4 at the lock; the wells put about 0.5 nA (70 C) and 2.5 pF on the VCM pin, and VCM must come up with VDD, or the resistors' p+ junctions conduct into their wells |
+| resistor wells (`W`) | on VCM instead of VDD | no body bias on the resistor devices, so both pairs gain about 85 mV of overdrive at ss 0 C; the cross pair's overdrive at the lock rises from 64 to 160 mV there (Hand sizing, Tuning range and Linearity under signal, against the plan's figures) | a larger self-admittance (gA + gB) / G, up to 7.4 at the lock; the wells put about 0.5 nA (70 C) and 2.5 pF on the VCM pin, and VCM must come up with VDD, or the resistors' p+ junctions conduct into their wells (the design point's review, DR3-6, from the kit's diode models) |
 | dynamic-range scaling of integrator A | k = 6/13: `G12` of 6 segments, C1 of 26 units (43.3 pF) | integrator A's output, its swing budget and `G12`'s signal all fall by k, and so do the gain lead and `G12`'s distributed residual | 28 more MIM units a side pair, an array of 165,926 um2 against the 120,000 um2 allotted |
 | level shift between the stages | none | | kept as the next lever if the OTA's own bench shows less drain margin than the hand model |
-| output stage | p-channel common-source driver of 40/2 um in weak inversion, so it saturates within about 50 mV of VDD | 229 to 247 mV of room above VCM at 1.2 V | the 40/1 um driver first tried had about 370 nS of gds, which left the candidate near 67 dB in all, so the OTA needs more output resistance than this candidate gives |
+| output stage | p-channel common-source driver of 40/2 um in weak inversion, so it saturates within about 50 mV of VDD | 229 to 247 mV of room above VCM at 1.2 V | the 40/1 um driver first tried had about 370 nS of gds, which left the candidate near 67 dB in all (the design point's review, DR3-5, from the devices' operating points), so the OTA needs more output resistance than this candidate gives |
 | input pair and loads | 20/4 um pair at 0.25 uA a side, 16/16 um loads | offset of 0.97 to 1.00 mV sigma | the wide loads take 256 um2 a side |
 
 H(s) is unchanged by the scaling, because every term that holds C1 also holds `G12` or is scaled alike. `Gin`, `G21` and `GQ` keep 13, 13 and 9 segments, and C2 and Cf keep 12 units.
