@@ -13,7 +13,7 @@ SEGMENTS = $(SIZED) 1
 QUADS = $(foreach n,$(SEGMENTS),build/mag/lsf_quad_w0p42_l20_n$(n).mag)
 CAPMIM = lsf_capmim_c26_12_12_s28p7
 RING = lsf_guardring_w10_h10
-DIFFPAIR = lsf_diffpair_w5_l4_f4
+DIFFPAIRS = lsf_diffpair_w5_l4_f4 lsf_diffpair_svt_w5_l4_f4
 MIRRORS = lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2
 
 CORNERS = tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70 sf_0 fs_0
@@ -45,8 +45,8 @@ INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt
 
 all: layout bench-quad
 
-layout: $(QUADS) build/mag/$(CAPMIM).mag build/mag/$(RING).mag build/mag/$(DIFFPAIR).mag \
-	$(foreach cell,$(MIRRORS),build/mag/$(cell).mag)
+layout: $(QUADS) build/mag/$(CAPMIM).mag build/mag/$(RING).mag \
+	$(foreach cell,$(DIFFPAIRS) $(MIRRORS),build/mag/$(cell).mag)
 
 # The quad generator writes its resistor subcell too
 build/mag/lsf_quad_w0p42_l20_n%.mag build/mag/lsf_mosres_w0p42_l20_n%.mag: $(GENERATOR) layout/lsf_quad.tcl
@@ -67,11 +67,13 @@ build/mag/$(RING).mag: layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_gua
 	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/lsf_guardring.out 2>&1 \
 	    || { cat build/mag/lsf_guardring.out; exit 1; }
 
-build/mag/$(DIFFPAIR).mag: layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_diffpair.tcl
+build/mag/lsf_diffpair_w5_l4_f4.mag: PAIR_PARAMS = w 5 l 4 f 4
+build/mag/lsf_diffpair_svt_w5_l4_f4.mag: PAIR_PARAMS = flavour svt w 5 l 4 f 4
+$(foreach cell,$(DIFFPAIRS),build/mag/$(cell).mag): layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_diffpair.tcl
 	@mkdir -p build/mag
-	LSF_GENERATOR=lsf_diffpair LSF_PARAMS="w 5 l 4 f 4" LSF_OUTDIR=build/mag \
-	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/lsf_diffpair.out 2>&1 \
-	    || { cat build/mag/lsf_diffpair.out; exit 1; }
+	LSF_GENERATOR=lsf_diffpair LSF_PARAMS="$(PAIR_PARAMS)" LSF_OUTDIR=build/mag \
+	    $(MAGIC) layout/make_cell.tcl < /dev/null > build/mag/$(basename $(@F)).out 2>&1 \
+	    || { cat build/mag/$(basename $(@F)).out; exit 1; }
 
 build/mag/lsf_mirror_n_w2_l8_a1_b2.mag: MIRROR_PARAMS = type n w 2 l 8 a 1 b 2
 build/mag/lsf_mirror_p_w2_l8_a1_b2.mag: MIRROR_PARAMS = type p w 2 l 8 a 1 b 2
