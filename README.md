@@ -39,10 +39,10 @@ The hand analysis is `analysis/sizing.tcl` with its parts beside it: `devicedata
 | `lsf_mosres_wW_lL_nN` | N `pfet_01v8_lvt` segments of W by L um in series on one diffusion strip, in its own n-well | `A B G W` |
 | `lsf_capmim_cA_B_C_sS` | capacitor pairs of A, B and C `cap_mim_m3_1` units of S um a capacitor, common centroid, in a ring of dummy units | `<CAP>_BOT <CAP>_TOP` for each capacitor, `VSS` |
 | `lsf_quad_wW_lL_nN` | four equal `lsf_mosres` in a common-centroid stack, inside a p-tap ring on VSS and an n-well ring on VDD | `INP INN OUTP OUTN GD GC W VDD VSS` |
-| `lsf_diffpair_wW_lL_fF` | two `nfet_01v8_lvt` devices of F fingers of W by L um in one A B B A row, a dummy at each end, on a p-tap strip | `DA DB GA GB S B` |
+| `lsf_diffpair_wW_lL_fF`, `lsf_diffpair_svt_wW_lL_fF` | two `nfet_01v8_lvt` devices, or standard-threshold `nfet_01v8` in the `svt` cell, of F fingers of W by L um in one A B B A row, a dummy at each end, on a p-tap strip. The OTA uses the `svt` pair, whose larger VGS lowers the common source and gives the pair more drain-source voltage and the OTA more gain | `DA DB GA GB S B` |
 | `lsf_mirror_T_wW_lL_aA_bB` | a diode of A fingers and an output of B fingers, `nfet_01v8_lvt` (T = `n`) or `pfet_01v8_lvt` (T = `p`), in one row with a dummy at each end, on its tap strip | `DREF DOUT S B` |
 
-The library builds the quads of 13, 9, 6 and 1 segments of W = 0.42 um, L = 20 um, the six-capacitor array `lsf_capmim_c26_12_12_s28p7` of 28.7 um units, 26 a capacitor for C1 and 12 for C2 and Cf, the input pair `lsf_diffpair_w5_l4_f4` and the 1:2 mirrors `lsf_mirror_n_w2_l8_a1_b2` and `lsf_mirror_p_w2_l8_a1_b2`. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. `make layout` takes the quads' segment counts from `layout/sizes.tcl`, which the hand analysis writes, and `tests/sizes.test` checks that every chosen quad has its netlist and is signed off. One generator run draws a cell of any size:
+The library builds the quads of 13, 9, 6 and 1 segments of W = 0.42 um, L = 20 um, the six-capacitor array `lsf_capmim_c26_12_12_s28p7` of 28.7 um units, 26 a capacitor for C1 and 12 for C2 and Cf, the input pairs `lsf_diffpair_w5_l4_f4` and `lsf_diffpair_svt_w5_l4_f4` and the 1:2 mirrors `lsf_mirror_n_w2_l8_a1_b2` and `lsf_mirror_p_w2_l8_a1_b2`. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. `make layout` takes the quads' segment counts from `layout/sizes.tcl`, which the hand analysis writes, and `tests/sizes.test` checks that every chosen quad has its netlist and is signed off. One generator run draws a cell of any size:
 
     LSF_GENERATOR=lsf_quad LSF_PARAMS="w 0.42 l 20 n 13" LSF_OUTDIR=build/mag \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/make_cell.tcl
