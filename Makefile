@@ -13,7 +13,7 @@ SEGMENTS = $(SIZED) 1
 QUADS = $(foreach n,$(SEGMENTS),build/mag/lsf_quad_w0p42_l20_n$(n).mag)
 CAPMIM = lsf_capmim_c26_12_12_s28p7
 RING = lsf_guardring_w10_h10
-DIFFPAIRS = lsf_diffpair_w5_l4_f4 lsf_diffpair_svt_w5_l4_f4
+DIFFPAIRS = lsf_diffpair_w5_l4_f4 lsf_diffpair_svt_w5_l4_f4 lsf_diffpair_svt_w5_l8_f8
 MIRRORS = lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2
 
 CORNERS = tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70 sf_0 fs_0
@@ -69,6 +69,7 @@ build/mag/$(RING).mag: layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_gua
 
 build/mag/lsf_diffpair_w5_l4_f4.mag: PAIR_PARAMS = w 5 l 4 f 4
 build/mag/lsf_diffpair_svt_w5_l4_f4.mag: PAIR_PARAMS = flavour svt w 5 l 4 f 4
+build/mag/lsf_diffpair_svt_w5_l8_f8.mag: PAIR_PARAMS = flavour svt w 5 l 8 f 8
 $(foreach cell,$(DIFFPAIRS),build/mag/$(cell).mag): layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_diffpair.tcl
 	@mkdir -p build/mag
 	LSF_GENERATOR=lsf_diffpair LSF_PARAMS="$(PAIR_PARAMS)" LSF_OUTDIR=build/mag \

@@ -4,8 +4,8 @@
 .subckt lsf_ota INP INN OUTP OUTN VCM IBIAS VDD VSS
 * Tail: the diode and two output fingers, 0.5 uA
 XTAIL IBIAS TAIL VSS VSS lsf_mirror_n_w2_l8_a1_b2
-* First stage: nfet_01v8 pair of 20/4 um a side, pfet loads of 2 x 16/16 um on the feedback's gate CMC
-XPAIR X1A X1B INP INN TAIL VSS lsf_diffpair_svt_w5_l4_f4
+* First stage: nfet_01v8 pair of 40/8 um a side, pfet loads of 2 x 16/16 um on the feedback's gate CMC
+XPAIR X1A X1B INP INN TAIL VSS lsf_diffpair_svt_w5_l8_f8
 XLOADA1 X1A CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16
 XLOADA2 X1A CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16
 XLOADB1 X1B CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16

@@ -319,6 +319,13 @@ test built-1.3 {lsf_diffpair_svt_w5_l4_f4 has 4 nfet_01v8 fingers a device and t
     {sky130_fd_pr__nfet_01v8 {DA S} GA B 5 4} 4 \
     {sky130_fd_pr__nfet_01v8 {DB S} GB B 5 4} 4]
 
+test built-1.4 {lsf_diffpair_svt_w5_l8_f8, the OTA's pair, has 8 nfet_01v8 fingers a device and two shorted dummies, all W = 5, L = 8} {
+    finger_table lsf_diffpair_svt_w5_l8_f8
+} [list \
+    {sky130_fd_pr__nfet_01v8 {B B} B B 5 8} 2 \
+    {sky130_fd_pr__nfet_01v8 {DA S} GA B 5 8} 8 \
+    {sky130_fd_pr__nfet_01v8 {DB S} GB B 5 8} 8]
+
 foreach type {n p} {
     set cell lsf_mirror_${type}_w2_l8_a1_b2
     test built-1.2$type "$cell has a diode of 1 finger, 2 output fingers and two shorted dummies, all W = 2, L = 8" {
@@ -333,11 +340,11 @@ test built-2.1 {every built cell is in the signed-off list with its netlist} {
     set handle [open [file join $root signoff notch.toml]]
     set configuration [read $handle]
     close $handle
-    lmap cell {lsf_diffpair_w5_l4_f4 lsf_diffpair_svt_w5_l4_f4 lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2} {
+    lmap cell {lsf_diffpair_w5_l4_f4 lsf_diffpair_svt_w5_l4_f4 lsf_diffpair_svt_w5_l8_f8 lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2} {
         list [expr {[string first "\"$cell\"" $configuration] >= 0}] \
             [file exists [file join $root netlist $cell.spice]]
     }
-} {{1 1} {1 1} {1 1} {1 1}}
+} {{1 1} {1 1} {1 1} {1 1} {1 1}}
 
 # Finger order and row checks, straight through the shared code
 source [file join $root layout lsf_common.tcl]
