@@ -14,7 +14,7 @@ QUADS = $(foreach n,$(SEGMENTS),build/mag/lsf_quad_w0p42_l20_n$(n).mag)
 CAPMIM = lsf_capmim_c26_12_12_s28p7
 RING = lsf_guardring_w10_h10
 DIFFPAIRS = lsf_diffpair_w5_l4_f4 lsf_diffpair_svt_w5_l4_f4 lsf_diffpair_svt_w5_l8_f8
-MIRRORS = lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2
+MIRRORS = lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2 lsf_mirror_n_w4_l16_a1_b2
 
 CORNERS = tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70 sf_0 fs_0
 corner_tt_27 = -process tt -temp 27
@@ -78,6 +78,7 @@ $(foreach cell,$(DIFFPAIRS),build/mag/$(cell).mag): layout/make_cell.tcl layout/
 
 build/mag/lsf_mirror_n_w2_l8_a1_b2.mag: MIRROR_PARAMS = type n w 2 l 8 a 1 b 2
 build/mag/lsf_mirror_p_w2_l8_a1_b2.mag: MIRROR_PARAMS = type p w 2 l 8 a 1 b 2
+build/mag/lsf_mirror_n_w4_l16_a1_b2.mag: MIRROR_PARAMS = type n w 4 l 16 a 1 b 2
 $(foreach cell,$(MIRRORS),build/mag/$(cell).mag): layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_mirror.tcl
 	@mkdir -p build/mag
 	LSF_GENERATOR=lsf_mirror LSF_PARAMS="$(MIRROR_PARAMS)" LSF_OUTDIR=build/mag \

@@ -326,6 +326,13 @@ test built-1.4 {lsf_diffpair_svt_w5_l8_f8, the OTA's pair, has 8 nfet_01v8 finge
     {sky130_fd_pr__nfet_01v8 {DA S} GA B 5 8} 8 \
     {sky130_fd_pr__nfet_01v8 {DB S} GB B 5 8} 8]
 
+test built-1.5 {lsf_mirror_n_w4_l16_a1_b2, the OTA's bias, has a diode of 1 finger, 2 output fingers and two shorted dummies, all W = 4, L = 16} {
+    finger_table lsf_mirror_n_w4_l16_a1_b2
+} [list \
+    {sky130_fd_pr__nfet_01v8_lvt {B B} B B 4 16} 2 \
+    {sky130_fd_pr__nfet_01v8_lvt {DOUT S} DREF B 4 16} 2 \
+    {sky130_fd_pr__nfet_01v8_lvt {DREF S} DREF B 4 16} 1]
+
 foreach type {n p} {
     set cell lsf_mirror_${type}_w2_l8_a1_b2
     test built-1.2$type "$cell has a diode of 1 finger, 2 output fingers and two shorted dummies, all W = 2, L = 8" {
@@ -340,11 +347,11 @@ test built-2.1 {every built cell is in the signed-off list with its netlist} {
     set handle [open [file join $root signoff notch.toml]]
     set configuration [read $handle]
     close $handle
-    lmap cell {lsf_diffpair_w5_l4_f4 lsf_diffpair_svt_w5_l4_f4 lsf_diffpair_svt_w5_l8_f8 lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2} {
+    lmap cell {lsf_diffpair_w5_l4_f4 lsf_diffpair_svt_w5_l4_f4 lsf_diffpair_svt_w5_l8_f8 lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2 lsf_mirror_n_w4_l16_a1_b2} {
         list [expr {[string first "\"$cell\"" $configuration] >= 0}] \
             [file exists [file join $root netlist $cell.spice]]
     }
-} {{1 1} {1 1} {1 1} {1 1} {1 1}}
+} {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
 
 # Finger order and row checks, straight through the shared code
 source [file join $root layout lsf_common.tcl]
