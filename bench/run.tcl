@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Runs one bench deck at one corner outside signoff and prints its figures.
-# usage: tclsh bench/run.tcl DECK OUTDIR ?-process tt? ?-temp 27? ?-res typ? ?-cap typ? ?-vdd 1.2? ?-params "NAME=VALUE ..."?
+# usage: tclsh bench/run.tcl DECK OUTDIR ?-process tt? ?-temp 27? ?-res typ? ?-cap typ? ?-vdd 1.2? ?-seed N? ?-params "NAME=VALUE ..."?
 
 proc fail {message} {
     puts stderr "error: $message"
@@ -119,7 +119,7 @@ proc read_figures {text} {
 }
 
 proc run_bench {deck outdir options} {
-    array set corner {-process tt -temp 27 -res typ -cap typ -vdd 1.2 -params {}}
+    array set corner {-process tt -temp 27 -res typ -cap typ -vdd 1.2 -seed {} -params {}}
     foreach {name value} $options {
         if {![info exists corner($name)]} {
             fail "unknown option $name (known: [join [lsort [array names corner]] {, }])"
@@ -140,6 +140,9 @@ proc run_bench {deck outdir options} {
     }
     if {![is_real $corner(-vdd)] || $corner(-vdd) <= 0} {
         fail "-vdd $corner(-vdd) is not a positive number"
+    }
+    if {[dict exists $options -seed] && ![regexp {^[1-9][0-9]{0,8}$} $corner(-seed)]} {
+        fail "-seed $corner(-seed) is not a whole number from 1 to 999999999"
     }
     if {![file readable $deck]} {
         fail "cannot read deck $deck"
@@ -189,6 +192,9 @@ proc run_bench {deck outdir options} {
     foreach line $lines {
         if {[regexp -nocase {^\.lib\s} $line]} {
             lappend output {*}$models
+            if {$corner(-seed) ne ""} {
+                lappend output ".option seed=$corner(-seed)"
+            }
             lappend output ".temp $corner(-temp)"
             incr loaded
         } elseif {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> file]} {
@@ -210,6 +216,9 @@ proc run_bench {deck outdir options} {
     }
     if {$loaded != 1} {
         fail "$deck must load the models with exactly one .lib line"
+    }
+    if {$corner(-seed) ne "" && [llength [lsearch -all -regexp $lines {(?i)^\.opt\w*\s.*\mseed\s*=}]]} {
+        fail "-seed is given but $deck sets its own seed"
     }
     foreach name $asked {
         if {![dict exists $found $name] && $name eq "vdd"} {
@@ -265,7 +274,7 @@ proc run_bench {deck outdir options} {
 
 if {[info script] eq $argv0} {
     if {[llength $argv] < 2 || [llength $argv] % 2} {
-        fail "usage: tclsh bench/run.tcl DECK OUTDIR ?-process P? ?-temp T? ?-res R? ?-cap C? ?-vdd V? ?-params \"NAME=VALUE ...\"?"
+        fail "usage: tclsh bench/run.tcl DECK OUTDIR ?-process P? ?-temp T? ?-res R? ?-cap C? ?-vdd V? ?-seed N? ?-params \"NAME=VALUE ...\"?"
     }
     set outdir [file normalize [lindex $argv 1]]
     dict for {name value} [run_bench [lindex $argv 0] $outdir [lrange $argv 2 end]] {

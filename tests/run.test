@@ -168,6 +168,31 @@ test run-3.9 {a deck that ngspice rejects prints no figures and keeps only its l
         [lsort [glob -nocomplain -tails -directory $folder *]]
 } {1 0 1 {run.err run.log run_plain.sp}}
 
+test run-3.10 {a seed that is not a whole number from 1 fails and makes no folder} {
+    set results {}
+    foreach value {0 -1 1.5 7x {}} {
+        lassign [run_result bench/quad.sp [file join $runs seed] -seed $value] status output exists
+        lappend results $status [regexp {error: -seed} $output] $exists
+    }
+    set results
+} {1 1 0 1 1 0 1 1 0 1 1 0 1 1 0}
+
+test run-3.11 {a seed given to a deck that sets its own fails and makes no folder} {
+    lassign [run_result analysis/otaoffset.sp [file join $runs ownseed] -process tt_mm -seed 3] status output exists
+    list $status [regexp {error: -seed is given but .*otaoffset\.sp sets its own seed} $output] $exists
+} {1 1 0}
+
+test run-3.12 {a seed is written once, after the models and before the deck's own lines} {
+    set folder [file join $runs seeded]
+    bench_values [file join $root tests cases run_plain.sp] $folder -seed 5
+    set handle [open [file join $folder run_plain.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set seed [lsearch -all -exact $lines ".option seed=5"]
+    list [llength $seed] [expr {[lindex $seed 0] < [lsearch -exact $lines ".temp 27"]}] \
+        [expr {[lindex $seed 0] < [lsearch -glob $lines ".param vdd=*"]}]
+} {1 1 1}
+
 # The Makefile's quad bench, in a copy of the files it needs
 
 proc make_copy {name} {
