@@ -40,8 +40,9 @@ OTAPARAMS = vcm=0.9
 # The mismatch samples need the kit's _mm section of the corner's process
 mismatch_corner = -process $(word 2,$(corner_$(1)))_mm $(wordlist 3,$(words $(corner_$(1))),$(corner_$(1)))
 INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt)
+OTAOFFSET = $(foreach corner,tt_27 sf_0,build/bench/ota_offset_$(corner).txt)
 
-.PHONY: all layout check-layout bench-quad devicedata otadata sizing-build sizing integrator test tests signoff clean
+.PHONY: all layout check-layout bench-quad devicedata otadata ota-offset sizing-build sizing integrator test tests signoff clean
 
 all: layout bench-quad
 
@@ -113,6 +114,17 @@ build/analysis/otadata_%.txt: analysis/otadata.sp analysis/otaoffset.sp bench/ru
 	{ tclsh bench/run.tcl analysis/otadata.sp build/analysis/otadata_$* $(corner_$*) -params "$(OTAPARAMS)" \
 	    && tclsh bench/run.tcl analysis/otaoffset.sp build/analysis/otaoffset_$* $(call mismatch_corner,$*) -params "$(OTAPARAMS)"; } \
 	    > $@.part || { rm -f $@.part; exit 1; }
+	mv $@.part $@
+
+# Input offset of lsf_ota in the loaded integrator, 100 fixed-seed samples
+# under the kit's mismatch. A failed run leaves no table behind.
+ota-offset: $(OTAOFFSET)
+
+build/bench/ota_offset_%.txt: bench/ota_offset.sp bench/samples.tcl bench/run.tcl netlist/lsf_ota.spice
+	@mkdir -p build/bench
+	@rm -f $@ $@.part
+	tclsh bench/samples.tcl $< build/bench/ota_offset_$* offset_mv 100 $(call mismatch_corner,$*) > $@.part \
+	    || { rm -f $@.part; exit 1; }
 	mv $@.part $@
 
 # signoff compares the committed copies with the ones built here

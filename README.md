@@ -55,6 +55,18 @@ A bench runs outside signoff at any corner:
 
     tclsh bench/run.tcl bench/quad.sp build/bench/quad_ss_0 -process ss -temp 0 -res high -cap high
 
-`-process` takes a section of the kit's combined library, and `-res` and `-cap` a pair that the kit has (typ/typ, high/high, high/low, low/high, low/low). Every option is checked before the run folder is made. A figure is a line `name = value` of the ngspice log, and a value that is not one plain real number (a complex pair, `nan`, trailing text) fails the run with the figure's name. A failed run prints no figures and leaves the ngspice logs in its run folder.
+`-process` takes a section of the kit's combined library, and `-res` and `-cap` a pair that the kit has (typ/typ, high/high, high/low, low/high, low/low). `-seed N` draws one sample of the kit's mismatch under a `_mm` section, as signoff does, and is refused for a deck that sets its own seed. Every option is checked before the run folder is made. A figure is a line `name = value` of the ngspice log, and a value that is not one plain real number (a complex pair, `nan`, trailing text) fails the run with the figure's name. A failed run prints no figures and leaves the ngspice logs in its run folder.
+
+Three benches hold `lsf_ota` in the setting of the study deck: the biquad at the design point with the OTA as integrator A, the real quads and array, and an ideal integrator B. Each finds its own operating point from a sweep of the supply, because ngspice's own start fails on this circuit.
+
+| bench | what it prints |
+| --- | --- |
+| `bench/ota_startup.sp` | the common-mode error and differential output of integrator A at 20 ms (mV), and the last time its common mode was more than 10 mV from that end value (ms), for five starts: every node at VSS, every node at VDD, the drivers off (first-stage outputs at VDD, the rest at VSS), a 100 us ramp of VDD, VCM and IBIAS, and the filter's inputs held at VSS for 5 ms. The end of the supply sweep is printed as a sixth start. |
+| `bench/ota_swing.sp` | integrator A's swing a side where the OTA's loaded A0 = 1 / Re(1 / A) at 100 Hz has fallen by 20 % under an offset forced at its input, and where HD3 of a 10 Hz input reaches 1 %, with the input level and HD3 there. About 40 s a corner. |
+| `bench/ota_offset.sp` | the OTA's input offset at VC = 0.13 V, one mismatch sample a run |
+
+`make ota-offset` runs the offset bench at seeds 1 to 100 under the kit's mismatch at tt 27 C and sf 0 C through `bench/samples.tcl`, which runs any deck that way and prints a figure's mean and sample sigma:
+
+    tclsh bench/samples.tcl bench/ota_offset.sp build/bench/ota_offset_tt_27 offset_mv 100 -process tt_mm -temp 27
 
 The design is described in `doc/`: the quad (`doc/quad.md`), the hand sizing (`doc/sizing.md`, generated), the capacitor array and guard rings (`doc/capmim.md`), the input pair (`doc/diffpair.md`), the mirrors (`doc/mirror.md`) and the OTA requirements (`doc/ota.md`). The design review's findings with the state of their tests are in `doc/design_review.rst`.
