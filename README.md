@@ -57,4 +57,6 @@ A bench runs outside signoff at any corner:
 
 `-process` takes a section of the kit's combined library, and `-res` and `-cap` a pair that the kit has (typ/typ, high/high, high/low, low/high, low/low). Every option is checked before the run folder is made. A figure is a line `name = value` of the ngspice log, and a value that is not one plain real number (a complex pair, `nan`, trailing text) fails the run with the figure's name. A failed run prints no figures and leaves the ngspice logs in its run folder.
 
+`bench/ota.sp` loads `lsf_ota` as integrator A of the biquad at the design point, with the real quads and array and an ideal amplifier as integrator B. It locks VC at 100 Hz as the study does and prints the OTA's figures at the lock: A0 at 100 Hz, the differential loop's crossover and phase margin by a voltage and a current injection at the OTA's inputs, the common-mode loop's from the VCM pin, the supply current with IBIAS's share, the output's common-mode error and the OTA's input noise at 10 and 100 Hz. The noise comes from a second `lsf_ota` held at the first one's operating point with its inputs on AC ground, so the quads' noise is not in it. A run takes about 10 seconds.
+
 The design is described in `doc/`: the quad (`doc/quad.md`), the hand sizing (`doc/sizing.md`, generated), the capacitor array and guard rings (`doc/capmim.md`), the input pair (`doc/diffpair.md`), the mirrors (`doc/mirror.md`) and the OTA requirements (`doc/ota.md`). The design review's findings with the state of their tests are in `doc/design_review.rst`.
