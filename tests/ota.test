@@ -19,7 +19,7 @@ proc figure {figures name} {
 # -2.47e-3 and the heads' -4.3e-4 from 25 C
 proc nulling_resistor {} {
     set width [expr {0.35 - 0.056 - 0.0672 * (0.69 - 0.35)}]
-    set body [expr {2000.0 * (10 - 0.0592) / $width * (1 - 2.47e-3 * 2)}]
+    set body [expr {2000.0 * (20 - 0.0592) / $width * (1 - 2.47e-3 * 2)}]
     set heads [expr {2 * 188.2 / ($width + 1.41) * (1 - 4.3e-4 * 2)}]
     expr {$body + $heads}
 }
@@ -27,17 +27,16 @@ proc nulling_resistor {} {
 # Hand figures from the operating point that oppoint.control prints
 proc ota_hand {figures} {
     set pi 3.141592653589793
-    foreach name {gm1 gds1 cgg1 cd1 gds3 gm3 cd3 id3 gm_diode c_cmc gm5 gds5 cgg5 cd5 gm_top gmbs_top
-            gds_top gds_bottom cd_top cg_out gm_cm id_cmc id_cmtails id_tail g_load c_ends_out c_ends_vg c1 cc} {
+    foreach name {gm1 gds1 cgg1 cd1 gds3 gm3 cd3 id3 gm_diode c_cmc gm5 gds5 cgg5 cd5
+            gds_sink cd_sink cg_out gm_cm id_cmc id_cmtails id_tail g_load c_ends_out c_ends_vg c1 cc} {
         set $name [figure $figures hand_$name]
     }
     set ibias 0.25e-6
     set rz [nulling_resistor]
 
-    # Gain: two stages, the second loaded by six stacked sinks and G12
-    set stack [expr {$gds_top * $gds_bottom / ($gds_top + $gds_bottom + $gm_top + $gmbs_top)}]
+    # Gain: two stages, the second loaded by three sinks and G12
     set first [expr {$gm1 / ($gds1 + $gds3)}]
-    set second [expr {$gm5 / ($gds5 + 6 * $stack + $g_load)}]
+    set second [expr {$gm5 / ($gds5 + 3 * $gds_sink + $g_load)}]
     dict set hand a0 [expr {$first * $second}]
 
     # Crossover: gm1 / (2 pi Cc) times C1 over C1 and the virtual ground's
@@ -50,7 +49,7 @@ proc ota_hand {figures} {
     # Margin: the second pole of the Miller pair, the pole of the nulling
     # resistor with the first stage's node, and what remains of the zero
     set node [expr {$cgg5 + $cd1 + $cd3}]
-    set load [expr {$cd5 + 6 * $cd_top + $cg_out + $c_ends_out / 2 + $c1 * $virtual / ($c1 + $virtual)}]
+    set load [expr {$cd5 + 3 * $cd_sink + $cg_out + $c_ends_out / 2 + $c1 * $virtual / ($c1 + $virtual)}]
     set pole2 [expr {$gm5 * $cc / ($node * $load + $cc * ($node + $load))}]
     set pole3 [expr {1 / ($rz * $node)}]
     set zero [expr {$cc * (1 / $gm5 - $rz)}]
@@ -66,9 +65,9 @@ proc ota_hand {figures} {
     set lag [expr {atan($omega * $c_cmc / $gm_diode) + atan($omega / $pole2) + atan($omega / $pole3) + atan($omega * $zero)}]
     dict set hand pm_cm_deg [expr {90 - $lag * 180 / $pi}]
 
-    # Supply: IBIAS, the tail of two units, twelve stacks of half a unit,
-    # two feedback tails and the start-up's two 0.42/20 um branches
-    set ratios [expr {1 + 2 + 12 * 0.5 + 2 + 2 * (0.42 / 20) / (2.0 / 8)}]
+    # Supply: IBIAS, the tail of two units, six sinks, two feedback tails
+    # and the start-up's two 0.42/20 um branches, against 4/16 um units
+    set ratios [expr {1 + 2 + 6 + 2 + 2 * (0.42 / 20) / (4.0 / 16)}]
     dict set hand idd_ua [expr {$ratios * $ibias * 1e6}]
     dict set hand ibias_share_pct [expr {100 / $ratios}]
 
