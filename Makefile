@@ -40,8 +40,12 @@ OTAPARAMS = vcm=0.9
 # The mismatch samples need the kit's _mm section of the corner's process
 mismatch_corner = -process $(word 2,$(corner_$(1)))_mm $(wordlist 3,$(words $(corner_$(1))),$(corner_$(1)))
 INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt)
+OTABENCH = $(foreach corner,$(CORNERS),build/analysis/otabench_$(corner).txt)
+# Netlists of the biquad around lsf_ota
+BIQUAD_NETLISTS = netlist/lsf_ota.spice netlist/$(CAPMIM).spice \
+	$(foreach n,$(SIZED),netlist/lsf_quad_w0p42_l20_n$(n).spice netlist/lsf_mosres_w0p42_l20_n$(n).spice)
 
-.PHONY: all layout check-layout bench-quad devicedata otadata sizing-build sizing integrator test tests signoff clean
+.PHONY: all layout check-layout bench-quad devicedata otadata otabench sizing-build sizing integrator test tests signoff clean
 
 all: layout bench-quad
 
@@ -111,9 +115,20 @@ build/analysis/otadata_%.txt: analysis/otadata.sp analysis/otaoffset.sp bench/ru
 	    > $@.part || { rm -f $@.part; exit 1; }
 	mv $@.part $@
 
+otabench: $(OTABENCH)
+
+# The biquad with lsf_ota as integrator A, one corner a run.
+# A failed run leaves no table behind.
+build/analysis/otabench_%.txt: bench/ota.sp bench/run.tcl $(BIQUAD_NETLISTS)
+	@mkdir -p build/analysis
+	@rm -f $@ $@.part
+	tclsh bench/run.tcl $< build/analysis/otabench_$* $(corner_$*) > $@.part || { rm -f $@.part; exit 1; }
+	mv $@.part $@
+
 # signoff compares the committed copies with the ones built here
-sizing-build: $(DEVICEDATA) $(OTADATA)
-	tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -doc build/analysis/sizing.md -sizes build/analysis/sizes.tcl
+sizing-build: $(DEVICEDATA) $(OTADATA) $(OTABENCH)
+	tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis \
+	    -doc build/analysis/sizing.md -sizes build/analysis/sizes.tcl
 
 sizing: sizing-build
 	cp build/analysis/sizing.md doc/sizing.md

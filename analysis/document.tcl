@@ -67,6 +67,7 @@ proc sizing::doc_text {result command} {
     set compensation [dict get $result compensation]
     set ota [dict get $result least]
     set amplifier [dict get $result amplifier]
+    set otabench [dict get $result otabench]
     dict with options {}
     set n [dict get $design n]
     set nq [dict get $design nq]
@@ -146,8 +147,15 @@ proc sizing::doc_text {result command} {
     lappend text $run
 
     lappend text "## Phase budget and notch depth"
-    lappend text [format "The phase error at integrator A is phi = k sum(gA + gB) / (A0 G) - w0 / (beta wu) + residual, with both quads `Gin` and `G21` loading the virtual ground, A0 = %g, wu = 2 pi %g Hz and beta = %g. The self-admittance works against w0 C1 = G / k, so the scaling cuts the gain lead by k. A0 is the real part of 1 / A at %g Hz, which is the DC gain for a one-pole OTA. The channel capacitance on the virtual ground alone would make beta %.3f at tt, 27 C. Only `Gin`'s residual counts at integrator A, because `G21` carries the output, which is zero at the notch. `G12`'s residual phi12 = -w0 (Cp,direct - Cp,cross) / (6 G12) of its own %d segments moves the zero off the axis, so the depth at the lock is 1 / sqrt(phi^2 + Qp^2 (phi + phi12)^2), which is 1 / (phi sqrt(1 + Qp^2)) when `G12` is exact. A lead counts as positive. The allotment is %g degrees and the limit %g dB." \
-        ${-a0} ${-fu_hz} ${-beta} ${-f0_hz} [dict get $at_nominal beta_estimate] $n12 $phase_allotment_deg $depth_min_db]
+    if {$otabench eq ""} {
+        set amplifier_terms [format "A0 = %g, wu = 2 pi %g Hz and beta = %g. The self-admittance works against w0 C1 = G / k, so the scaling cuts the gain lead by k. A0 is the real part of 1 / A at %g Hz, which is the DC gain for a one-pole OTA." \
+            ${-a0} ${-fu_hz} ${-beta} ${-f0_hz}]
+    } else {
+        set amplifier_terms [format "A0 and the loop's crossover beta wu of `lsf_ota` at each corner (The OTA's loaded gain and crossover). The self-admittance works against w0 C1 = G / k, so the scaling cuts the gain lead by k. 1 / A0 is the real part of 1 / A at %g Hz, which makes A0 the DC gain for a one-pole OTA." \
+            ${-f0_hz}]
+    }
+    lappend text [format "The phase error at integrator A is phi = k sum(gA + gB) / (A0 G) - w0 / (beta wu) + residual, with both quads `Gin` and `G21` loading the virtual ground, %s The channel capacitance on the virtual ground alone would make beta %.3f at tt, 27 C. Only `Gin`'s residual counts at integrator A, because `G21` carries the output, which is zero at the notch. `G12`'s residual phi12 = -w0 (Cp,direct - Cp,cross) / (6 G12) of its own %d segments moves the zero off the axis, so the depth at the lock is 1 / sqrt(phi^2 + Qp^2 (phi + phi12)^2), which is 1 / (phi sqrt(1 + Qp^2)) when `G12` is exact. A lead counts as positive. The allotment is %g degrees and the limit %g dB." \
+        $amplifier_terms [dict get $at_nominal beta_estimate] $n12 $phase_allotment_deg $depth_min_db]
     set rows {}
     dict for {corner figures} $corners {
         set row [list $corner [format %.2f [dict get $figures self_ratio]] \
@@ -208,11 +216,38 @@ proc sizing::doc_text {result command} {
     }
 
     lappend text "## OTA"
-    lappend text [format "The budget above uses A0 = %g (%.0f dB) and a unity-gain frequency of %g kHz at every corner. On its own the gain lead stays within the %g degree allotment at every corner for A0 of %.0f (%.1f dB) or more, set by (gA + gB) / G at %s, and the bandwidth lag for %.1f kHz or more. The input pair's gm is least at %s, %.2f uS, so a Miller capacitor of %.2f pF or less keeps %g kHz there." \
-        ${-a0} [expr {20 * log10(${-a0})}] [expr {${-fu_hz} / 1e3}] $phase_allotment_deg \
-        [dict get $ota a0_least] [expr {20 * log10([dict get $ota a0_least])}] [dict get $ota ratio_corner] \
-        [expr {[dict get $ota fu_least] / 1e3}] [dict get $ota gm_corner] \
-        [expr {[dict get $ota gm_least] * 1e6}] [expr {[dict get $ota miller_f] * 1e12}] [expr {${-fu_hz} / 1e3}]]
+    set least_text [format "On its own the gain lead stays within the %g degree allotment at every corner for A0 of %.0f (%.1f dB) or more, set by (gA + gB) / G at %s, and the bandwidth lag for %.1f kHz or more." \
+        $phase_allotment_deg [dict get $ota a0_least] [expr {20 * log10([dict get $ota a0_least])}] [dict get $ota ratio_corner] \
+        [expr {[dict get $ota fu_least] / 1e3}]]
+    if {$otabench eq ""} {
+        lappend text [format "The budget above uses A0 = %g (%.0f dB) and a unity-gain frequency of %g kHz at every corner. %s The input pair's gm is least at %s, %.2f uS, so a Miller capacitor of %.2f pF or less keeps %g kHz there." \
+            ${-a0} [expr {20 * log10(${-a0})}] [expr {${-fu_hz} / 1e3}] $least_text [dict get $ota gm_corner] \
+            [expr {[dict get $ota gm_least] * 1e6}] [expr {[dict get $ota miller_f] * 1e12}] [expr {${-fu_hz} / 1e3}]]
+    } else {
+        lappend text [format "The budget above uses the loaded gain and crossover of `lsf_ota` at each corner (The OTA's loaded gain and crossover). %s The input pair's gm is least at %s, %.2f uS, so a Miller capacitor of %.2f pF or less would keep the %g kHz unity-gain frequency first aimed at there." \
+            $least_text [dict get $ota gm_corner] \
+            [expr {[dict get $ota gm_least] * 1e6}] [expr {[dict get $ota miller_f] * 1e12}] [expr {${-fu_hz} / 1e3}]]
+
+        lappend text "## The OTA's loaded gain and crossover"
+        lappend text [format "`bench/ota.sp` runs the biquad at the design point with `lsf_ota` as integrator A, and `make otabench` runs it at every corner of this analysis. It gives A0 as 1 / Re(1 / A) at %g Hz with the OTA loaded by its quads and capacitors, and the crossover fc of the differential loop, which already holds the feedback factor. The phase budget takes both from these tables at each corner, so the gain lead is 2 k (gA + gB) / (G A0) and the bandwidth lag w0 / (2 pi fc) = f0 / fc. The last two columns give the least A0 that keeps the gain lead alone within the %g degree allotment, 2 k (gA + gB) / G over the allotment in radians, and the bench's A0 above it." \
+            ${-f0_hz} $phase_allotment_deg]
+        set rows {}
+        dict for {corner figures} $corners {
+            set least_db [expr {20 * log10([dict get $figures a0_least])}]
+            lappend rows [list $corner [format %.1f [dict get $otabench $corner a0_db]] \
+                [format %.1f [expr {[dict get $otabench $corner crossover_hz] / 1e3}]] \
+                [format %.2f [dict get $figures self_ratio]] \
+                [format %.4f [degrees [dict get $figures lead]]] \
+                [format %.4f [degrees [dict get $figures lag]]] \
+                [format %.4f [degrees [dict get $figures phase_a]]] \
+                [format %.1f $least_db] [format %.1f [expr {[dict get $otabench $corner a0_db] - $least_db}]]]
+        }
+        lappend text [table_text [list corner {A0 from bench/ota.sp (dB)} {crossover from bench/ota.sp (kHz)} {(gA + gB) / G} \
+            {gain lead (deg)} {bandwidth lag (deg)} [expr {$kind eq "none" ? "phi (deg)" : "phi without Cc (deg)"}] \
+            {least A0 for the lead (dB)} {A0 over the least (dB)}] $rows]
+        lappend text "A row on the bench's A0 taken from the least A0 column holds the gain lead alone within the allotment. It leaves nothing for the bandwidth lag and the distributed residual, which the phase error row still counts."
+        lappend text "Run: `make otabench`, then `$command`."
+    }
 
     lappend text "## Linearity under signal"
     lappend text [format "The quads' odd-order terms move their mean G with the square of the signal, so the notch leaves the small-signal lock while the LED signal is present. The device data gives the incremental G of the %d and %d-segment quads at a differential input of %g V against zero, as a bend in percent. The bend is 3 G3 v^2 / G0 for a cubic term G3, so a small interference riding on a sine of differential amplitude a sees a mean G of G0 (1 + bend (a / v)^2 / 2). With the largest signal, %g Vpp differential at the output, `Gin` carries the input's %g V amplitude and `G12` carries %d / %d of it. The zero moves by the mean of the two shifts. The lock is taken without the signal, and its mistuning of G leaves phi in one part of H and Qp (phi + phi12) in the other, at right angles. A zero moved by a fraction s adds -2 Qp s to the first part, so the depth with the signal is 1 / sqrt((phi - 2 Qp s)^2 + Qp^2 (phi + phi12)^2), with the phase errors of the budget above (with Cc). A lag and a falling G therefore partly cancel. `G21` and `GQ` only move the poles." \

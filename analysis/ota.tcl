@@ -114,6 +114,39 @@ proc sizing::load_ota_corners {folder corners} {
     return $data
 }
 
+# OTA bench files
+
+proc sizing::read_otabench {path} {
+    lassign [read_table $path "OTA bench" "bench/ota.sp writes it through make otabench"] values lines
+    set missing {}
+    foreach name {a0_db crossover_hz} {
+        if {![dict exists $values $name]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing]} {
+        error "$path lacks [join $missing {, }]"
+    }
+
+    # An OTA with a loaded gain of one or less holds no virtual ground, and the
+    # lead's first-order model would not hold for it either
+    foreach name {a0_db crossover_hz} {
+        if {[dict get $values $name] <= 0} {
+            error "[entry $path $values $lines $name] must be above zero"
+        }
+    }
+    dict create a0_db [dict get $values a0_db] a0 [expr {pow(10, [dict get $values a0_db] / 20.0)}] \
+        crossover_hz [dict get $values crossover_hz]
+}
+
+proc sizing::load_otabench {folder corners} {
+    set data {}
+    foreach corner $corners {
+        dict set data $corner [read_otabench [file join $folder otabench_$corner.txt]]
+    }
+    return $data
+}
+
 # Kit mismatch
 
 # Threshold mismatch coefficients of the kit in V um, as the continuous

@@ -27,6 +27,7 @@ namespace eval sizing {
         -g12_n 6
         -offset_mv 1.0
         -ota {}
+        -otabench {}
     }
 }
 
@@ -108,6 +109,7 @@ proc sizing::size_quads {values options} {
 
 proc sizing::corner_figures {corner values nominal_values design options} {
     variable pi
+    variable phase_allotment_deg
     dict with options {}
     set n [dict get $design n]
     set nq [dict get $design nq]
@@ -163,6 +165,9 @@ proc sizing::corner_figures {corner values nominal_values design options} {
     set lag [bandwidth_lag ${-f0_hz} ${-fu_hz} ${-beta}]
     set phase_a [expr {$lead - $lag + $residual}]
 
+    # Least A0 that keeps the gain lead alone within the allotment
+    set a0_least [expr {2 * $k * $self_ratio / [radians $phase_allotment_deg]}]
+
     # Feedback factor from the channel capacitance on the virtual ground (Cp / 3 a device)
     set beta_estimate [expr {$c / ($c + 2 * ($cp_direct + $cp_cross) / 3)}]
 
@@ -196,6 +201,7 @@ proc sizing::corner_figures {corner values nominal_values design options} {
         wp_hz_quad [expr {$cp_residual != 0 ? 6 * $g_lock / abs($cp_residual) / (2 * $pi) : ""}] \
         cp_two $cp_two wp_w0_two [expr {6 * $c / $cp_two}] \
         wp_hz_two [expr {$wp_two / (2 * $pi)}] \
+        a0 ${-a0} fu_hz ${-fu_hz} beta ${-beta} a0_least $a0_least \
         lead $lead lag $lag phase_a $phase_a phase_12 $residual_12 residual_12 $residual_12 \
         shift_in $shift_in shift_12 $shift_12 shift $shift cross $cross \
         swing_ratio [expr {$cross > 0 ? $side / $cross : ""}] \
@@ -248,7 +254,7 @@ proc sizing::column {corners name} {
     return $values
 }
 
-proc sizing::analyse {data options {ota {}}} {
+proc sizing::analyse {data options {ota {}} {otabench {}}} {
     variable pi
     variable nominal
     variable defaults
@@ -267,9 +273,20 @@ proc sizing::analyse {data options {ota {}}} {
     set design [size_quads $nominal_values $options]
     set qp [dict get $design qp]
 
+    # The OTA bench's crossover is the loop's, so it holds the feedback factor
     set corners {}
     dict for {corner values} $data {
-        dict set corners $corner [corner_figures $corner $values $nominal_values $design $options]
+        set corner_options $options
+        if {$otabench ne ""} {
+            if {![dict exists $otabench $corner]} {
+                error "the OTA bench has no corner $corner"
+            }
+            set bench [dict get $otabench $corner]
+            dict set corner_options -a0 [dict get $bench a0]
+            dict set corner_options -fu_hz [dict get $bench crossover_hz]
+            dict set corner_options -beta 1.0
+        }
+        dict set corners $corner [corner_figures $corner $values $nominal_values $design $corner_options]
     }
 
     set compensation [choose_compensation $corners $qp [dict get $options -c_pf]]
@@ -323,12 +340,12 @@ proc sizing::analyse {data options {ota {}}} {
     lassign [pick [column $corners gm] least] gm_corner gm_value
     set least [dict create \
         a0_least [expr {2 * [dict get $design k] * $ratio_value / $allotment}] ratio_corner $ratio_corner \
-        fu_least [expr {[dict get $options -f0_hz] / ([dict get $options -beta] * $allotment)}] \
+        fu_least [expr {[dict get $options -f0_hz] / (($otabench eq "" ? [dict get $options -beta] : 1.0) * $allotment)}] \
         gm_least $gm_value gm_corner $gm_corner \
         miller_f [expr {$gm_value / (2 * $pi * [dict get $options -fu_hz])}]]
 
     dict create options $options design $design corners $corners compensation $compensation \
-        checks $checks least $least amplifier $ota data_nominal $nominal_values \
+        checks $checks least $least amplifier $ota otabench $otabench data_nominal $nominal_values \
         picks [dict create noise [pick [column $corners noise] greatest] \
             top [pick [column $corners top] least] bottom [pick [column $corners bottom] greatest] \
             depth [pick [column $corners depth] least]] \
@@ -351,7 +368,7 @@ proc sizing::main {arguments} {
     variable defaults
     variable all_corners
     if {[llength $arguments] % 2} {
-        error "usage: tclsh analysis/sizing.tcl ?-data DIR? ?-doc FILE? ?-sizes FILE? ?-a0 A0? ?-fu_hz HZ? ?-beta B? ?-vc V? ?-c_pf PF? ?-f0_hz HZ? ?-w_um UM? ?-l_um UM? ?-qp QP? ?-mim_side_um UM? ?-g12_n N? ?-offset_mv MV? ?-ota DIR? ?-corners LIST?"
+        error "usage: tclsh analysis/sizing.tcl ?-data DIR? ?-doc FILE? ?-sizes FILE? ?-a0 A0? ?-fu_hz HZ? ?-beta B? ?-vc V? ?-c_pf PF? ?-f0_hz HZ? ?-w_um UM? ?-l_um UM? ?-qp QP? ?-mim_side_um UM? ?-g12_n N? ?-offset_mv MV? ?-ota DIR? ?-otabench DIR? ?-corners LIST?"
     }
     set options [dict merge $defaults $arguments]
     foreach {name path} {-data build/analysis -doc build/analysis/sizing.md -sizes build/analysis/sizes.tcl} {
@@ -368,7 +385,14 @@ proc sizing::main {arguments} {
     # A run that fails must leave no sizing behind, not even an older one
     set outputs [list [dict get $options -doc] [dict get $options -sizes]]
     remove_outputs $outputs
-    if {[catch {size $options $command} passed details]} {
+    if {[catch {
+        foreach name {-a0 -fu_hz -beta} {
+            if {[dict get $options -otabench] ne "" && [dict exists $arguments $name]} {
+                error "option $name cannot go with -otabench, whose tables give A0 and the crossover at every corner"
+            }
+        }
+        size $options $command
+    } passed details]} {
         remove_outputs $outputs
         return -options $details $passed
     }
@@ -397,7 +421,11 @@ proc sizing::size {options command} {
         variable ota_corners
         set ota [ota_analyse [load_ota_corners [dict get $options -ota] $ota_corners] [mismatch_coefficients]]
     }
-    set result [analyse $data $options $ota]
+    set otabench {}
+    if {[dict get $options -otabench] ne ""} {
+        set otabench [load_otabench [dict get $options -otabench] [dict keys $data]]
+    }
+    set result [analyse $data $options $ota $otabench]
 
     set failed 0
     foreach check [dict get $result checks] {

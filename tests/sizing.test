@@ -394,7 +394,8 @@ test sizing-7.8 {the built device data gives the committed doc/sizing.md and lay
     lassign [stale_outputs built] doc sizes
     set here [pwd]
     cd $root
-    set status [catch {exec tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -doc $doc -sizes $sizes 2>@1} output]
+    set status [catch {exec tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis \
+        -doc $doc -sizes $sizes 2>@1} output]
     cd $here
     set same {}
     foreach {built committed} [list $doc [file join $root doc sizing.md] $sizes [file join $root layout sizes.tcl]] {
@@ -611,5 +612,126 @@ test sizing-range-1 {the top of the range at ss, 0 C from the hand analysis agai
     set bench [bench_values [file join $root bench quad.sp] [file join $scratch sizing_quad_ss_0] -process ss -temp 0 -res high -cap high]
     list [within $script [dict get $bench g_max_ns] 0.03] [within [expr {$script / 2}] [dict get $bench g_max_ns] 0.03]
 } {1 0}
+
+# OTA bench tables
+
+set otabench_good [file join $cases otabench]
+set otabench_bad [file join $cases otabench_bad]
+set otabench [sizing::load_otabench $otabench_good $corners]
+
+# An OTA bench table of two figures, written to the scratch folder
+proc otabench_table {file a0_db crossover_hz} {
+    global scratch
+    set path [file join $scratch $file]
+    set handle [open $path w]
+    puts $handle "a0_db = $a0_db\ncrossover_hz = $crossover_hz"
+    close $handle
+    return $path
+}
+
+# The committed tables without one corner's file
+proc otabench_without {name corner} {
+    global otabench_good scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob -directory $otabench_good otabench_*.txt] {
+        file copy $path $folder
+    }
+    file delete [file join $folder otabench_$corner.txt]
+    return $folder
+}
+
+test sizing-9.1 {the OTA bench tables give A0 in dB and as a ratio and the crossover at every corner} {
+    list [lsort [dict keys $otabench]] [dict get $otabench ss_0 a0_db] [format %.1f [dict get $otabench ss_0 a0]] \
+        [dict get $otabench ff_70 crossover_hz]
+} [list [lsort $sizing::all_corners] 79.2 9120.1 252000.0]
+
+# tt_27: (gA + gB) / G = 4.843 and k = 6 / 13 with A0 = 10^(77.4 / 20) = 7413.1
+# give a lead of 2 x 0.46154 x 4.843 / 7413.1 = 6.030e-4 rad, and 256 kHz a
+# lag of 100 / 256e3 = 3.906e-4 rad.  ff_70: 7.367 with 10^(73.1 / 20) = 4518.6
+# gives 1.505e-3 rad, and 252 kHz 3.968e-4 rad.
+test sizing-9.2 {the gain lead and the bandwidth lag of each corner follow its own table, against the hand figures at tt_27 and ff_70} {
+    set result [sizing::analyse $data {} {} $otabench]
+    set figures {}
+    foreach {corner lead lag} {tt_27 6.030e-4 3.906e-4 ff_70 1.505e-3 3.968e-4} {
+        lappend figures [within [dict get $result corners $corner lead] $lead 1e-3] \
+            [within [dict get $result corners $corner lag] $lag 1e-3]
+    }
+    set figures
+} {1 1 1 1}
+
+# 2 x 0.46154 x 4.843 / (0.2 degrees = 3.4907e-3 rad) = 1280.7, that is 62.15 dB
+test sizing-9.3 {the least A0 for the gain lead at tt_27 against the hand figure} {
+    set least [dict get [sizing::analyse $data {} {} $otabench] corners tt_27 a0_least]
+    list [within $least 1280.7 1e-3] [format %.2f [expr {20 * log10($least)}]]
+} {1 62.15}
+
+test sizing-9.4 {without the tables every corner keeps the global A0 and 200 kHz} {
+    set result [sizing::analyse $data {}]
+    lsort -unique [lmap corner $corners {
+        list [dict get $result corners $corner a0] [format %.4e [dict get $result corners $corner lag]]
+    }]
+} {{10000.0 5.0000e-04}}
+
+test sizing-9.5 {a missing corner file fails and names it} {
+    set folder [otabench_without otabench_no_fs_0 fs_0]
+    error_of {sizing::load_otabench $folder $corners}
+} "OTA bench file [file join $scratch otabench_no_fs_0 otabench_fs_0.txt] is missing (bench/ota.sp writes it through make otabench)"
+
+test sizing-9.6 {the command fails on a missing corner file and removes earlier outputs} {
+    set folder [otabench_without otabench_no_ss_70 ss_70]
+    lassign [stale_outputs otabench_missing] doc sizes
+    lassign [run_sizing -data $good -otabench $folder -doc $doc -sizes $sizes] status output
+    list $status [regexp {error: OTA bench file .*otabench_ss_70.txt is missing} $output] [left_behind [list $doc $sizes]]
+} {1 1 0}
+
+test sizing-9.7 {a garbled gain fails and names the file, the line and the figure} {
+    error_of {sizing::read_otabench [file join $otabench_bad garbled.txt]}
+} "[file join $otabench_bad garbled.txt] line 1: a0_db = '77.4dB' is not a number"
+
+test sizing-9.8 {a table without its crossover fails} {
+    regexp {no_crossover.txt lacks crossover_hz$} [error_of {sizing::read_otabench [file join $otabench_bad no_crossover.txt]}]
+} 1
+
+test sizing-9.9 {a gain of 0 dB or a crossover of 0 Hz fails, and 0.01 dB and 0.01 Hz pass} {
+    list [regexp {line 1: a0_db = 0.0 must be above zero} [error_of {sizing::read_otabench [otabench_table a0_zero.txt 0 256e3]}]] \
+        [regexp {line 2: crossover_hz = 0.0 must be above zero} [error_of {sizing::read_otabench [otabench_table fc_zero.txt 77.4 0]}]] \
+        [regexp {line 1: a0_db = -3.0 must be above zero} [error_of {sizing::read_otabench [otabench_table a0_negative.txt -3 256e3]}]] \
+        [dict get [sizing::read_otabench [otabench_table a0_small.txt 0.01 256e3]] a0_db] \
+        [dict get [sizing::read_otabench [otabench_table fc_small.txt 77.4 0.01]] crossover_hz]
+} {1 1 1 0.01 0.01}
+
+test sizing-9.10 {tables without a corner of the device data fail the analysis} {
+    error_of {sizing::analyse $data {} {} [dict remove $otabench ss_70]}
+} "the OTA bench has no corner ss_70"
+
+test sizing-9.11 {the tables cannot go with -a0, -fu_hz or -beta} {
+    lassign [stale_outputs otabench_a0] doc sizes
+    lassign [run_sizing -data $good -otabench $otabench_good -fu_hz 300e3 -doc $doc -sizes $sizes] status output
+    list $status [regexp {error: option -fu_hz cannot go with -otabench} $output] [left_behind [list $doc $sizes]]
+} {1 1 0}
+
+# sf_0 with ff_70's 73.1 dB and 252 kHz leads by 3.3e-2 and lags by 2.27e-2
+# degrees, so its phase rises to -0.140 degrees and ss_0's -0.146 becomes the worst
+test sizing-9.12 {the phase row's worst corner follows the tables when two corners trade them} {
+    set traded $otabench
+    dict set traded sf_0 [dict get $otabench ff_70]
+    dict set traded ff_70 [dict get $otabench sf_0]
+    set rows {}
+    foreach tables [list $otabench $traded] {
+        set row [sizing::phase_row [sizing::column [dict get [sizing::analyse $data {} {} $tables] corners] phase_a]]
+        lappend rows [dict get $row corner] [format %.3f [dict get $row value]]
+    }
+    set rows
+} {sf_0 0.152 ss_0 0.146}
+
+test sizing-9.13 {the document gives the tables' figures with their source and the least A0 per corner} {
+    set doc [sizing::doc_text [sizing::analyse $data {} {} $otabench] test]
+    list [regexp {## The OTA's loaded gain and crossover} $doc] \
+        [regexp {\| corner \| A0 from bench/ota.sp \(dB\) \| crossover from bench/ota.sp \(kHz\) \|} $doc] \
+        [regexp -line {^\| tt_27 \| 77.4 \| 256.0 \| 4.84 \| 0.0346 \| 0.0224 \| -0.0258 \| 62.1 \| 15.3 \|$} $doc] \
+        [regexp {Run: `make otabench`, then `test`.} $doc] [regexp {A0 = 10000} $doc]
+} {1 1 1 1 0}
 
 cleanupTests

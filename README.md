@@ -26,11 +26,13 @@ On a fresh machine, from the top of the repository:
 
 `make layout`, `make check-layout` (guard rings and dummy rings), `make bench-quad`, `make sizing` (the hand analysis, which rewrites `doc/sizing.md` and `layout/sizes.tcl`), `make tests` and `make signoff` run the parts alone. `make clean` removes `build/`.
 
-The hand analysis is `analysis/sizing.tcl` with its parts beside it: `devicedata.tcl` reads and checks the device data, `models.tcl` holds the conductance, capacitance, phase and noise models, `linearity.tcl` the quads' shift under signal and the swing needs, `ota.tcl` the OTA candidate's headroom and offset, `compensation.tcl` the compensation pick and `document.tcl` the text of `doc/sizing.md`.
+The hand analysis is `analysis/sizing.tcl` with its parts beside it: `devicedata.tcl` reads and checks the device data, `models.tcl` holds the conductance, capacitance, phase and noise models, `linearity.tcl` the quads' shift under signal and the swing needs, `ota.tcl` the OTA candidate's headroom and offset and the OTA bench's tables, `compensation.tcl` the compensation pick and `document.tcl` the text of `doc/sizing.md`.
 
 `bench/biquad_study.sp` is a study deck, never signed off: the biquad at the design point with the real quads and array and ideal amplifiers, tuned by the 90 degree lock, which prints the notch depth by AC, by a small-pilot transient and with a 200 mVpp 10 Hz signal present (residue at 80, 100 and 120 Hz), and both amplifiers' offset gains. `bench/biquad_study_plan.sp` is the same on the plan's elements, for comparison. Each run takes about a minute: `tclsh bench/run.tcl bench/biquad_study.sp build/study/ss_0 -process ss -temp 0 -res high -cap high`.
 
 `make otadata` simulates the OTA candidate's devices, a half circuit of its first stage and 100 mismatch samples of its input pair at thirteen corners (`build/analysis/otadata_CORNER.txt`), and `tclsh analysis/ota.tcl` turns these tables into the candidate's headroom and offset. The candidate's sizes and currents are parameters of the decks, set with `make otadata OTAPARAMS="vcm=0.9 i1=0.2u i2=0.8u"`. A changed `OTAPARAMS` does not rebuild existing tables, so remove them first.
+
+`make otabench` runs `bench/ota.sp`, the biquad at the design point with `lsf_ota` as integrator A, at the nine corners of the hand analysis (`build/analysis/otabench_CORNER.txt`). `make sizing` takes each corner's loaded A0 and loop crossover from these tables in place of the global figures of the options `-a0`, `-fu_hz` and `-beta`.
 
 ## Cells
 
