@@ -42,7 +42,7 @@ mismatch_corner = -process $(word 2,$(corner_$(1)))_mm $(wordlist 3,$(words $(co
 INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt)
 OTABENCH = $(foreach corner,$(CORNERS),build/analysis/otabench_$(corner).txt)
 # Netlists of the biquad around lsf_ota
-BIQUAD_NETLISTS = netlist/lsf_ota.spice netlist/$(CAPMIM).spice \
+BIQUAD_NETLISTS = netlist/lsf_ota.spice netlist/lsf_diffpair_svt_w5_l8_f8.spice netlist/lsf_mirror_n_w4_l16_a1_b2.spice netlist/$(CAPMIM).spice \
 	$(foreach n,$(SIZED),netlist/lsf_quad_w0p42_l20_n$(n).spice netlist/lsf_mosres_w0p42_l20_n$(n).spice)
 
 .PHONY: all layout check-layout bench-quad devicedata otadata otabench sizing-build sizing integrator test tests signoff clean
