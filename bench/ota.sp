@@ -218,5 +218,25 @@ let low = density[0]
 let high = density[1]
 echo "noise_10hz_nv = $&low"
 echo "noise_100hz_nv = $&high"
+
+* OTA A's own noise at the filter's output from 10 to 110 Hz: the twin's
+* input density times the gain from a source in series with one of the
+* OTA's inputs, which puts the noise where the OTA's own sits
+noise v(twinoutp, twinoutn) vnoise lin 101 10 110
+setplot previous
+let band = inoise_spectrum
+set bandplot = $curplot
+alter vinjectp ac = 1
+ac lin 101 10 110
+let gain = abs(v(outp) - v(outn))
+let power = ({$bandplot}.band * gain) ^ 2
+meas ac noise_out_power integ power from=10 to=110
+let out = 1e6 * sqrt(noise_out_power)
+let gainlow = gain[0]
+let gainhigh = gain[90]
+echo "noise_out_uvrms = $&out"
+echo "noise_gain_10hz = $&gainlow"
+echo "noise_gain_100hz = $&gainhigh"
+alter vinjectp ac = 0
 .endc
 .end

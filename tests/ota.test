@@ -80,6 +80,25 @@ proc ota_hand {figures} {
     return $hand
 }
 
+# OTA A's noise at the filter's output from 10 to 110 Hz by hand: the input
+# density as a / f + b through its figures at 10 and 100 Hz, the gain taken
+# straight between its figures at 10 and 100 Hz and on to 110 Hz, summed in
+# 1 Hz steps, in uVrms
+proc noise_out_hand {figures} {
+    set low [expr {[figure $figures noise_10hz_nv] * 1e-9}]
+    set high [expr {[figure $figures noise_100hz_nv] * 1e-9}]
+    set gain_low [figure $figures noise_gain_10hz]
+    set gain_high [figure $figures noise_gain_100hz]
+    set a [expr {($low ** 2 - $high ** 2) / (1.0 / 10 - 1.0 / 100)}]
+    set b [expr {$high ** 2 - $a / 100}]
+    set sum 0.0
+    for {set f 10.5} {$f < 110} {set f [expr {$f + 1}]} {
+        set gain [expr {$gain_low + ($gain_high - $gain_low) * ($f - 10) / 90}]
+        set sum [expr {$sum + ($a / $f + $b) * $gain ** 2}]
+    }
+    expr {1e6 * sqrt($sum)}
+}
+
 # Input noise density of the OTA in nV/sqrt(Hz) at each frequency of an
 # ngspice ASCII noise plot: the device totals whose names hold ".xota.",
 # their parts left out, over the gain to the output
@@ -172,49 +191,49 @@ set deck [deck_copy bench/ota.sp $folder [list .endc "$extras.endc"]]
 set figures [bench_values $deck [file join $folder run]]
 set hand [ota_hand $figures]
 
-# Crossover 253.4 kHz against gm1 / (2 pi Cc) = 297.1 kHz times 0.968
+# tt 27 C: crossover 279.5 kHz against 288.1 kHz by hand
 test ota-1.1 {the crossover against gm1 / (2 pi Cc) times the feedback factor within 20 %, and twice or half of it not} {
     set measured [figure $figures crossover_hz]
     set estimate [dict get $hand crossover_hz]
     list [within $measured $estimate 0.2] [within $measured [expr {2 * $estimate}] 0.2] [within $measured [expr {$estimate / 2}] 0.2]
 } {1 0 0}
 
-# 78.10 dB against 167.2 x 47.8 = 78.05 dB
+# tt 27 C: 77.47 dB against 77.43 dB by hand
 test ota-1.2 {A0 against the stages' gm / gds with G12's load within 10 %, and twice or half of it not} {
     set measured [expr {10 ** ([figure $figures a0_db] / 20)}]
     set estimate [dict get $hand a0]
     list [within $measured $estimate 0.1] [within $measured [expr {2 * $estimate}] 0.1] [within $measured [expr {$estimate / 2}] 0.1]
 } {1 0 0}
 
-# Lag past 90 degrees 25.7 against 25.5 degrees by hand
+# tt 27 C: margin 85.0 degrees against 83.4 by hand
 test ota-1.3 {the differential margin's lag past 90 degrees against the pole and zero estimate within 25 %, and twice or half of it not} {
     set measured [expr {90 - [figure $figures pm_dm_deg]}]
     set estimate [expr {90 - [dict get $hand pm_dm_deg]}]
     list [within $measured $estimate 0.25] [within $measured [expr {2 * $estimate}] 0.25] [within $measured [expr {$estimate / 2}] 0.25]
 } {1 0 0}
 
-# Two injections give 64.3 degrees and a voltage alone 75.1, against 64.5 by hand
+# tt 27 C: two injections give 85.0 degrees and a voltage alone 97.7, against 83.4 by hand
 test ota-1.4 {the two-injection margin within 5 degrees of the hand estimate, and a voltage injection alone not} {
     set estimate [dict get $hand pm_dm_deg]
     list [expr {abs([figure $figures pm_dm_deg] - $estimate) <= 5}] \
         [expr {abs(180 + [figure $figures one_phase_deg] - $estimate) <= 5}]
 } {1 0}
 
-# 47.5 kHz against 53.5 kHz by hand
+# tt 27 C: 47.6 kHz against 53.6 kHz by hand
 test ota-1.5 {the common-mode crossover against the feedback pairs' gm / (2 pi Cc) within 20 %, and twice or half of it not} {
     set measured [figure $figures crossover_cm_hz]
     set estimate [dict get $hand crossover_cm_hz]
     list [within $measured $estimate 0.2] [within $measured [expr {2 * $estimate}] 0.2] [within $measured [expr {$estimate / 2}] 0.2]
 } {1 0 0}
 
-# Lag past 90 degrees 21.7 against 25.4 degrees by hand, most of it the pole of CMC
+# tt 27 C: margin 72.6 degrees against 68.3 by hand, most of the lag the pole of CMC
 test ota-1.6 {the common-mode margin's lag past 90 degrees against the poles of CMC and the Miller pair within 25 %, and twice or half of it not} {
     set measured [expr {90 - [figure $figures pm_cm_deg]}]
     set estimate [expr {90 - [dict get $hand pm_cm_deg]}]
     list [within $measured $estimate 0.25] [within $measured [expr {2 * $estimate}] 0.25] [within $measured [expr {$estimate / 2}] 0.25]
 } {1 0 0}
 
-# 2.759 uA against 11.168 x 0.25 uA = 2.792 uA
+# tt 27 C: 2.818 uA against 11.168 x 0.25 uA = 2.792 uA
 test ota-1.7 {the supply current and IBIAS's share against the mirror ratios within 5 %, and twice or half of them not} {
     set rows {}
     foreach name {idd_ua ibias_share_pct} {
@@ -225,7 +244,7 @@ test ota-1.7 {the supply current and IBIAS's share against the mirror ratios wit
     set rows
 } {1 0 0 1 0 0}
 
-# 5.03 mV against 5.37 nA over 1.087 uS = 4.94 mV
+# tt 27 C: 4.79 mV against 4.71 mV by hand
 test ota-1.8 {the common-mode error against the mirrors' ratio error over the feedback pairs' gm within 20 %, and twice or half of it not} {
     set measured [figure $figures cm_error_mv]
     set estimate [dict get $hand cm_error_mv]
@@ -253,6 +272,13 @@ test ota-1.10 {the lock within 1 % of the study's at tt_27, and twice or half of
 } {1 0 0}
 
 # Refusals of the bench
+
+# tt 27 C: 29.2 uVrms against 26.9 uVrms by hand
+test ota-1.11 {OTA A's noise at the output against the densities and gains at 10 and 100 Hz within 15 %, and twice or half of it not} {
+    set measured [figure $figures noise_out_uvrms]
+    set estimate [noise_out_hand $figures]
+    list [within $measured $estimate 0.15] [within $measured [expr {2 * $estimate}] 0.15] [within $measured [expr {$estimate / 2}] 0.15]
+} {1 0 0}
 
 test ota-2.1 {a lock bracket without a sign change fails the run} {
     lassign [refused_run nolock {{set high = 1.2} {set high = 0.02}}] status output
@@ -299,9 +325,8 @@ test ota-3.2 {the hand figures fail without one operating-point figure} {
     error_of {ota_hand [dict remove $figures hand_gm5]}
 } {no figure hand_gm5}
 
-# The OTA's m1 gives 6 and its r1 8 nV (their parts, 4, 4.5 and 8 nV, are
-# left out), and xquad's m1 is not the OTA's: 10 nV over a gain of 2, and
-# twice that at the second point
+# The OTA's m1 and m2 give 3 and 4, then 6 and 8, times 1e-8 (their parts,
+# each 1, are left out, and so is xq's m3): 50 and 100 nV over a gain of 10
 test ota-3.3 {the OTA's noise sums its devices' totals and not their parts or other devices} {
     set rows {}
     foreach {frequency density} [ota_noise [file join $cases noise_small.raw]] {
