@@ -19,9 +19,9 @@ XSINKA3 OUTP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16
 XSINKB1 OUTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16
 XSINKB2 OUTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16
 XSINKB3 OUTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16
-* Miller capacitors of 40 x 40 um with nulling resistors of xhigh poly, 20 um long
-XRZA X1A ZA VSS sky130_fd_pr__res_xhigh_po_0p35 l=20
-XRZB X1B ZB VSS sky130_fd_pr__res_xhigh_po_0p35 l=20
+* Miller capacitors of 40 x 40 um with nulling resistors of xhigh poly, 26 um long
+XRZA X1A ZA VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
+XRZB X1B ZB VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
 XCCA ZA OUTP sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCCB ZB OUTN sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * Common-mode feedback: one pair compares OUTP with VCM and one OUTN, each on

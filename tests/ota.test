@@ -14,25 +14,25 @@ proc figure {figures name} {
     return $value
 }
 
-# The kit's xhigh poly resistor of 0.35 by 10 um at tt, 27 C: 2 kohm a
+# The kit's xhigh poly resistor of 0.35 by 26 um at tt, 27 C: 2 kohm a
 # square over the effective width, two heads, and the body's tc1 of
 # -2.47e-3 and the heads' -4.3e-4 from 25 C
 proc nulling_resistor {} {
     set width [expr {0.35 - 0.056 - 0.0672 * (0.69 - 0.35)}]
-    set body [expr {2000.0 * (20 - 0.0592) / $width * (1 - 2.47e-3 * 2)}]
+    set body [expr {2000.0 * (26 - 0.0592) / $width * (1 - 2.47e-3 * 2)}]
     set heads [expr {2 * 188.2 / ($width + 1.41) * (1 - 4.3e-4 * 2)}]
     expr {$body + $heads}
 }
 
 # Hand figures from the operating point that oppoint.control prints
-proc ota_hand {figures} {
+proc ota_hand {figures {rz_scale 1}} {
     set pi 3.141592653589793
     foreach name {gm1 gds1 cgg1 cd1 gds3 gm3 cd3 id3 gm_diode c_cmc gm5 gds5 cgg5 cd5
             gds_sink cd_sink cg_out gm_cm id_cmc id_cmtails id_tail g_load c_ends_out c_ends_vg c1 cc} {
         set $name [figure $figures hand_$name]
     }
     set ibias 0.25e-6
-    set rz [nulling_resistor]
+    set rz [expr {$rz_scale * [nulling_resistor]}]
 
     # Gain: two stages, the second loaded by three sinks and G12
     set first [expr {$gm1 / ($gds1 + $gds3)}]
@@ -191,7 +191,7 @@ set deck [deck_copy bench/ota.sp $folder [list .endc "$extras.endc"]]
 set figures [bench_values $deck [file join $folder run]]
 set hand [ota_hand $figures]
 
-# tt 27 C: crossover 279.5 kHz against 288.1 kHz by hand
+# tt 27 C: crossover 330.7 kHz against 288.1 kHz by hand
 test ota-1.1 {the crossover against gm1 / (2 pi Cc) times the feedback factor within 20 %, and twice or half of it not} {
     set measured [figure $figures crossover_hz]
     set estimate [dict get $hand crossover_hz]
@@ -205,28 +205,29 @@ test ota-1.2 {A0 against the stages' gm / gds with G12's load within 10 %, and t
     list [within $measured $estimate 0.1] [within $measured [expr {2 * $estimate}] 0.1] [within $measured [expr {$estimate / 2}] 0.1]
 } {1 0 0}
 
-# tt 27 C: margin 85.0 degrees against 83.4 by hand
-test ota-1.3 {the differential margin's lag past 90 degrees against the pole and zero estimate within 25 %, and twice or half of it not} {
-    set measured [expr {90 - [figure $figures pm_dm_deg]}]
-    set estimate [expr {90 - [dict get $hand pm_dm_deg]}]
-    list [within $measured $estimate 0.25] [within $measured [expr {2 * $estimate}] 0.25] [within $measured [expr {$estimate / 2}] 0.25]
+# tt 27 C: margin 95.0 degrees against 91.3 by hand; with the nulling
+# resistor doubled or halved the hand figure moves well away
+test ota-1.3 {the differential margin within 6 degrees of the pole and zero estimate, and not of the estimate with the nulling resistor doubled or halved} {
+    set measured [figure $figures pm_dm_deg]
+    lmap scale {1 2 0.5} {
+        expr {abs($measured - [dict get [ota_hand $figures $scale] pm_dm_deg]) <= 6}
+    }
 } {1 0 0}
 
-# tt 27 C: two injections give 85.0 degrees and a voltage alone 97.7, against 83.4 by hand
 test ota-1.4 {the two-injection margin within 5 degrees of the hand estimate, and a voltage injection alone not} {
     set estimate [dict get $hand pm_dm_deg]
     list [expr {abs([figure $figures pm_dm_deg] - $estimate) <= 5}] \
         [expr {abs(180 + [figure $figures one_phase_deg] - $estimate) <= 5}]
 } {1 0}
 
-# tt 27 C: 47.6 kHz against 53.6 kHz by hand
+# tt 27 C: 47.7 kHz against 53.6 kHz by hand
 test ota-1.5 {the common-mode crossover against the feedback pairs' gm / (2 pi Cc) within 20 %, and twice or half of it not} {
     set measured [figure $figures crossover_cm_hz]
     set estimate [dict get $hand crossover_cm_hz]
     list [within $measured $estimate 0.2] [within $measured [expr {2 * $estimate}] 0.2] [within $measured [expr {$estimate / 2}] 0.2]
 } {1 0 0}
 
-# tt 27 C: margin 72.6 degrees against 68.3 by hand, most of the lag the pole of CMC
+# tt 27 C: margin 74.9 degrees against 70.4 by hand, most of the lag the pole of CMC
 test ota-1.6 {the common-mode margin's lag past 90 degrees against the poles of CMC and the Miller pair within 25 %, and twice or half of it not} {
     set measured [expr {90 - [figure $figures pm_cm_deg]}]
     set estimate [expr {90 - [dict get $hand pm_cm_deg]}]

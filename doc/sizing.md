@@ -69,15 +69,15 @@ The phase error at integrator A is phi = k sum(gA + gB) / (A0 G) - w0 / (beta wu
 
 | corner | (gA + gB) / G | gain lead (deg) | bandwidth lag (deg) | residual (deg) | G12 residual (deg) | phi (deg) | depth (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 4.84 | 0.0343 | 0.0205 | -0.0379 | -0.0081 | -0.0242 | 64.8 |
-| tt_0 | 4.73 | 0.0323 | 0.0185 | -0.0460 | -0.0098 | -0.0322 | 62.4 |
-| tt_70 | 4.98 | 0.0395 | 0.0235 | -0.0302 | -0.0064 | -0.0142 | 69.1 |
-| ss_0 | 2.58 | 0.0153 | 0.0181 | -0.1385 | -0.0295 | -0.1413 | 49.9 |
-| ss_70 | 3.04 | 0.0197 | 0.0242 | -0.0845 | -0.0180 | -0.0890 | 53.9 |
-| ff_0 | 7.43 | 0.0589 | 0.0181 | -0.0154 | -0.0033 | 0.0255 | 65.7 |
-| ff_70 | 7.37 | 0.0842 | 0.0223 | -0.0125 | -0.0027 | 0.0494 | 59.7 |
-| sf_0 | 2.82 | 0.0181 | 0.0176 | -0.1503 | -0.0320 | -0.1498 | 49.3 |
-| fs_0 | 6.16 | 0.0497 | 0.0192 | -0.0122 | -0.0026 | 0.0183 | 68.6 |
+| tt_27 | 4.84 | 0.0343 | 0.0173 | -0.0379 | -0.0081 | -0.0210 | 65.9 |
+| tt_0 | 4.73 | 0.0323 | 0.0149 | -0.0460 | -0.0098 | -0.0286 | 63.3 |
+| tt_70 | 4.98 | 0.0396 | 0.0209 | -0.0302 | -0.0064 | -0.0116 | 70.6 |
+| ss_0 | 2.58 | 0.0153 | 0.0101 | -0.1385 | -0.0295 | -0.1333 | 50.3 |
+| ss_70 | 3.04 | 0.0197 | 0.0193 | -0.0845 | -0.0180 | -0.0841 | 54.3 |
+| ff_0 | 7.43 | 0.0589 | 0.0163 | -0.0154 | -0.0033 | 0.0273 | 65.1 |
+| ff_70 | 7.37 | 0.0842 | 0.0209 | -0.0125 | -0.0027 | 0.0507 | 59.5 |
+| sf_0 | 2.82 | 0.0181 | 0.0135 | -0.1503 | -0.0320 | -0.1457 | 49.6 |
+| fs_0 | 6.16 | 0.0497 | 0.0159 | -0.0122 | -0.0026 | 0.0216 | 67.1 |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis`.
 
@@ -85,7 +85,7 @@ Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otaben
 
 A compensation capacitor Cc must sit in parallel with the devices whose term it trims, from the input phase that they carry. Beside `Gin`'s direct pair, from each input phase to the same-side virtual ground of integrator A, it adds s Cc to the differential current and leads by Cc / C. Beside the cross pair, from the opposite input phase, it subtracts s Cc and lags by as much. The distributed residual of a quad is a lag, because the direct pair holds more channel charge than the cross pair, so only the same-phase capacitor can cancel it. From the opposite phase the capacitor adds the same lag again. This corrects the plan, which draws the compensation as a cross-coupled capacitor from the opposite input phase, as in the paper's Fig. 1. That wiring holds only where the resistor it compensates is itself cross-wired. The study bench `bench/integrator.sp` wires its capacitor in parallel with the direct pair.
 
-No compensation capacitor is used, because without it the phase error at integrator A is at most 0.150 degrees (sf_0), within the 0.2 degree allotment, and the least depth is 49.3 dB. The best capacitor, 19.7 fF from the same input phase, would raise the least depth to 53.0 dB.
+No compensation capacitor is used, because without it the phase error at integrator A is at most 0.146 degrees (sf_0), within the 0.2 degree allotment, and the least depth is 49.6 dB. The best capacitor, 18.7 fF from the same input phase, would raise the least depth to 53.2 dB.
 
 ## OTA
 
@@ -97,15 +97,15 @@ The budget above uses the loaded gain and crossover of `lsf_ota` at each corner 
 
 | corner | A0 from bench/ota.sp (dB) | crossover from bench/ota.sp (kHz) | (gA + gB) / G | gain lead (deg) | bandwidth lag (deg) | phi (deg) | least A0 for the lead (dB) | A0 over the least (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 77.5 | 279.5 | 4.84 | 0.0343 | 0.0205 | -0.0242 | 62.1 | 15.3 |
-| tt_0 | 77.8 | 309.1 | 4.73 | 0.0323 | 0.0185 | -0.0322 | 61.9 | 15.8 |
-| tt_70 | 76.5 | 243.6 | 4.98 | 0.0395 | 0.0235 | -0.0142 | 62.4 | 14.1 |
-| ss_0 | 79.0 | 317.0 | 2.58 | 0.0153 | 0.0181 | -0.1413 | 56.7 | 22.3 |
-| ss_70 | 78.2 | 236.8 | 3.04 | 0.0197 | 0.0242 | -0.0890 | 58.1 | 20.1 |
-| ff_0 | 76.5 | 317.3 | 7.43 | 0.0589 | 0.0181 | 0.0255 | 65.9 | 10.6 |
-| ff_70 | 73.3 | 257.3 | 7.37 | 0.0842 | 0.0223 | 0.0494 | 65.8 | 7.5 |
-| sf_0 | 78.3 | 326.1 | 2.82 | 0.0181 | 0.0176 | -0.1498 | 57.5 | 20.9 |
-| fs_0 | 76.3 | 297.7 | 6.16 | 0.0497 | 0.0192 | 0.0183 | 64.2 | 12.1 |
+| tt_27 | 77.5 | 330.7 | 4.84 | 0.0343 | 0.0173 | -0.0210 | 62.1 | 15.3 |
+| tt_0 | 77.8 | 385.5 | 4.73 | 0.0323 | 0.0149 | -0.0286 | 61.9 | 15.8 |
+| tt_70 | 76.5 | 273.6 | 4.98 | 0.0396 | 0.0209 | -0.0116 | 62.4 | 14.1 |
+| ss_0 | 79.0 | 566.8 | 2.58 | 0.0153 | 0.0101 | -0.1333 | 56.7 | 22.3 |
+| ss_70 | 78.2 | 296.5 | 3.04 | 0.0197 | 0.0193 | -0.0841 | 58.1 | 20.1 |
+| ff_0 | 76.5 | 352.3 | 7.43 | 0.0589 | 0.0163 | 0.0273 | 65.9 | 10.6 |
+| ff_70 | 73.3 | 273.5 | 7.37 | 0.0842 | 0.0209 | 0.0507 | 65.8 | 7.5 |
+| sf_0 | 78.3 | 424.1 | 2.82 | 0.0181 | 0.0135 | -0.1457 | 57.5 | 20.9 |
+| fs_0 | 76.3 | 360.9 | 6.16 | 0.0497 | 0.0159 | 0.0216 | 64.2 | 12.1 |
 
 A row on the bench's A0 taken from the least A0 column holds the gain lead alone within the allotment. It leaves nothing for the bandwidth lag and the distributed residual, which the phase error row still counts.
 
@@ -119,15 +119,15 @@ Each quad's peak swing a side is held against its cross pair's overdrive at the 
 
 | corner | VC at lock (V) | cross overdrive (V) | signal swing over overdrive | with interference | Gin shift (%) | G12 shift (%) | notch shift (%) | depth with signal (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 0.1267 | 0.351 | 0.14 | 0.28 | 0.005 | 0.032 | 0.019 | 62.1 |
-| tt_0 | 0.1159 | 0.307 | 0.16 | 0.33 | -0.021 | 0.022 | 0.000 | 62.4 |
-| tt_70 | 0.1438 | 0.421 | 0.12 | 0.24 | 0.027 | 0.039 | 0.033 | 62.5 |
-| ss_0 | 0.1569 | 0.160 | 0.31 | 0.63 | -0.492 | -0.176 | -0.334 | 50.5 |
-| ss_70 | 0.1873 | 0.264 | 0.19 | 0.38 | -0.134 | -0.036 | -0.085 | 57.4 |
-| ff_0 | 0.0899 | 0.439 | 0.11 | 0.23 | 0.080 | 0.075 | 0.077 | 63.3 |
-| ff_70 | 0.1132 | 0.563 | 0.09 | 0.18 | 0.073 | 0.068 | 0.070 | 64.8 |
+| tt_27 | 0.1267 | 0.351 | 0.14 | 0.28 | 0.005 | 0.032 | 0.019 | 62.9 |
+| tt_0 | 0.1159 | 0.307 | 0.16 | 0.33 | -0.021 | 0.022 | 0.000 | 63.3 |
+| tt_70 | 0.1438 | 0.421 | 0.12 | 0.24 | 0.027 | 0.039 | 0.033 | 63.2 |
+| ss_0 | 0.1569 | 0.160 | 0.31 | 0.63 | -0.492 | -0.176 | -0.334 | 50.4 |
+| ss_70 | 0.1873 | 0.264 | 0.19 | 0.38 | -0.134 | -0.036 | -0.085 | 57.9 |
+| ff_0 | 0.0899 | 0.439 | 0.11 | 0.23 | 0.080 | 0.075 | 0.077 | 63.6 |
+| ff_70 | 0.1132 | 0.563 | 0.09 | 0.18 | 0.073 | 0.068 | 0.070 | 64.6 |
 | sf_0 | 0.1234 | 0.132 | 0.38 | 0.76 | -0.888 | -0.339 | -0.614 | 44.0 |
-| fs_0 | 0.1171 | 0.480 | 0.10 | 0.21 | 0.112 | 0.094 | 0.103 | 59.0 |
+| fs_0 | 0.1171 | 0.480 | 0.10 | 0.21 | 0.112 | 0.094 | 0.103 | 59.4 |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis`.
 
@@ -155,15 +155,15 @@ Each claim on VCM at every corner of the hand analysis, as the margin past its l
 
 | corner | top of range (%) | depth at lock (dB) | depth with signal (dB) | quad swing | integrator A swing (mV) | output swing (mV) | pair drain (mV) | load (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 134 | 24.8 | 22.1 | 0.36 | 152 | 161 | 227 | 272 |
-| tt_0 | 129 | 22.4 | 22.4 | 0.34 | 157 | 166 | 195 | 335 |
-| tt_70 | 139 | 29.1 | 22.5 | 0.38 | 144 | 153 | 277 | 176 |
-| ss_0 | 43 | 9.9 | 10.5 | 0.19 | 173 | 180 | 128 | 424 |
-| ss_70 | 62 | 13.9 | 17.4 | 0.31 | 158 | 166 | 210 | 266 |
-| ff_0 | 237 | 25.7 | 23.3 | 0.39 | 139 | 148 | 262 | 245 |
-| ff_70 | 235 | 19.7 | 24.8 | 0.41 | 128 | 137 | 344 | 85 |
-| sf_0 | 53 | 9.3 | 4.0 | 0.12 | 172 | 180 | 34 | 482 |
-| fs_0 | 186 | 28.6 | 19.0 | 0.40 | 145 | 154 | 361 | 180 |
+| tt_27 | 134 | 25.9 | 22.9 | 0.36 | 152 | 161 | 227 | 272 |
+| tt_0 | 129 | 23.3 | 23.3 | 0.34 | 157 | 166 | 195 | 335 |
+| tt_70 | 139 | 30.6 | 23.2 | 0.38 | 144 | 153 | 277 | 176 |
+| ss_0 | 43 | 10.3 | 10.4 | 0.19 | 173 | 180 | 128 | 424 |
+| ss_70 | 62 | 14.3 | 17.9 | 0.31 | 158 | 166 | 210 | 266 |
+| ff_0 | 237 | 25.1 | 23.6 | 0.39 | 139 | 148 | 262 | 245 |
+| ff_70 | 235 | 19.5 | 24.6 | 0.41 | 128 | 137 | 344 | 85 |
+| sf_0 | 53 | 9.6 | 4.0 | 0.12 | 172 | 180 | 34 | 482 |
+| fs_0 | 186 | 27.1 | 19.4 | 0.40 | 145 | 154 | 361 | 180 |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis`.
 
@@ -250,9 +250,9 @@ Each row takes the worst corner. A corner is picked by its figure alone, so the 
 | --- | --- | --- | --- | --- |
 | lowest notch | <= 80.0 Hz | ff_0 | 11.778 | pass |
 | highest notch | >= 125.0 Hz | ss_0 | 179.130 | pass |
-| depth at the lock | >= 40.0 dB | sf_0 | 49.334 | pass |
-| phase error at integrator A | <= 0.2 deg | sf_0 | 0.150 | pass |
-| depth with the 10 Hz signal | >= 40.0 dB | sf_0 | 44.039 | pass |
+| depth at the lock | >= 40.0 dB | sf_0 | 49.556 | pass |
+| phase error at integrator A | <= 0.2 deg | sf_0 | 0.146 | pass |
+| depth with the 10 Hz signal | >= 40.0 dB | sf_0 | 43.971 | pass |
 | quad swing over cross overdrive | <= 0.5 | sf_0 | 0.379 | pass |
 | integrator A's swing within the OTA | >= 0 mV | ff_70 | 127.547 | pass |
 | output swing within the OTA | >= 0 mV | ff_70 | 136.876 | pass |
