@@ -90,6 +90,7 @@ xtwin twinpinp twininn twinoutp twinoutn cmpin biastwin vddtwin 0 lsf_ota
 .nodeset v(xota.pb)=0.6 v(xota.tail)=0.3 v(xota.tca)=0.2 v(xota.tcb)=0.2 v(xota.su)=0
 .nodeset v(xtwin.x1a)=0.6 v(xtwin.x1b)=0.6 v(xtwin.za)=0.6 v(xtwin.zb)=0.6 v(xtwin.cmc)=0.55 v(xtwin.cmr)=0.55
 .nodeset v(xtwin.pb)=0.6 v(xtwin.tail)=0.3 v(xtwin.tca)=0.2 v(xtwin.tcb)=0.2 v(xtwin.su)=0
+.nodeset v(twinoutp)={vcm} v(twinoutn)={vcm} v(twininp)={vcm} v(twininn)={vcm} v(twinpinp)={vcm} v(biastwin)=0.5
 
 .control
 * Lag of integrator A behind the input at 100 Hz, less 90 degrees
