@@ -1,0 +1,66 @@
+* ota_margins: study deck, never signed off. Each device group's VDS - VDSAT
+* in lsf_ota as integrator A of the biquad with an ideal integrator B, at a
+* given VC (the lock that bench/ota.sp finds at the corner), in mV
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include ../netlist/lsf_mosres_w0p42_l20_n13.spice
+.include ../netlist/lsf_mosres_w0p42_l20_n9.spice
+.include ../netlist/lsf_mosres_w0p42_l20_n6.spice
+.include ../netlist/lsf_quad_w0p42_l20_n13.spice
+.include ../netlist/lsf_quad_w0p42_l20_n9.spice
+.include ../netlist/lsf_quad_w0p42_l20_n6.spice
+.include ../netlist/lsf_capmim_c26_12_12_s28p7.spice
+.include ../netlist/lsf_diffpair_svt_w5_l8_f8.spice
+.include ../netlist/lsf_mirror_n_w4_l16_a1_b2.spice
+.include ../netlist/lsf_ota.spice
+
+.param vdd=1.2 vcm=0.9 vwell=0.9 gain=1e5 ibias=0.25u vc=0.127
+.option reltol=1e-5 abstol=1e-15 vntol=1e-9
+
+.subckt amplifier sump sumn outp outn cm
+eoutp outp cm sump sumn {-gain / 2}
+eoutn outn cm sump sumn {gain / 2}
+.ends
+
+vdd vdd 0 {vdd}
+vwell well 0 {vwell}
+vcm cm 0 {vcm}
+vgd gd 0 0
+vgc gc 0 {vc}
+ibias vdd bias {ibias}
+vinput inp 0 {vcm}
+vinputn inn 0 {vcm}
+
+xgin inn inp asump asumn gd gc well vdd 0 lsf_quad_w0p42_l20_n13
+xg21 outn outp asump asumn gd gc well vdd 0 lsf_quad_w0p42_l20_n13
+xota asumn asump aoutp aoutn cm bias vdd 0 lsf_ota
+xg12 aoutp aoutn bsump bsumn gd gc well vdd 0 lsf_quad_w0p42_l20_n6
+xarray aoutp asump aoutn asumn outp bsump outn bsumn inp bsump inn bsumn 0 lsf_capmim_c26_12_12_s28p7
+xgq outp outn bsump bsumn gd gc well vdd 0 lsf_quad_w0p42_l20_n9
+xamplifierb bsump bsumn outp outn cm amplifier
+
+.control
+op
+* One device of each group: the pair, the tail, a load, the driver, a sink,
+* the feedback pair, its reference device, its tail and the diode CMC
+let m_pair = 1000*(abs(@m.xota.xpair.xa1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xpair.xa1.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "pair_margin_mv = $&m_pair"
+let m_tail = 1000*(abs(@m.xota.xtail.xout1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xtail.xout1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "tail_margin_mv = $&m_tail"
+let m_load = 1000*(abs(@m.xota.xloada1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xloada1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "load_margin_mv = $&m_load"
+let m_driver = 1000*(abs(@m.xota.xdrivea.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xdrivea.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "driver_margin_mv = $&m_driver"
+let m_sink = 1000*(abs(@m.xota.xsinka1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xsinka1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "sink_margin_mv = $&m_sink"
+let m_cmpair = 1000*(abs(@m.xota.xcma.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xcma.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "cmpair_margin_mv = $&m_cmpair"
+let m_cmref = 1000*(abs(@m.xota.xcmar.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xcmar.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "cmref_margin_mv = $&m_cmref"
+let m_cmtail = 1000*(abs(@m.xota.xcmta.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xcmta.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "cmtail_margin_mv = $&m_cmtail"
+let m_cmdiode = 1000*(abs(@m.xota.xcmd1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xcmd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "cmdiode_margin_mv = $&m_cmdiode"
+let value = v(xota.su)
+echo "startup_node_v = $&value"
+.endc
+.end
