@@ -26,11 +26,13 @@ On a fresh machine, from the top of the repository:
 
 `make layout`, `make check-layout` (guard rings and dummy rings), `make bench-quad`, `make sizing` (the hand analysis, which rewrites `doc/sizing.md` and `layout/sizes.tcl`), `make tests` and `make signoff` run the parts alone. `make clean` removes `build/`.
 
-The hand analysis is `analysis/sizing.tcl` with its parts beside it: `devicedata.tcl` reads and checks the device data, `models.tcl` holds the conductance, capacitance, phase and noise models, `linearity.tcl` the quads' shift under signal and the swing needs, `ota.tcl` the OTA candidate's headroom and offset, `compensation.tcl` the compensation pick and `document.tcl` the text of `doc/sizing.md`.
+The hand analysis is `analysis/sizing.tcl` with its parts beside it: `devicedata.tcl` reads and checks the device data, `models.tcl` holds the conductance, capacitance, phase and noise models, `linearity.tcl` the quads' shift under signal and the swing needs, `ota.tcl` the OTA candidate's headroom and offset and the OTA bench's tables, `compensation.tcl` the compensation pick and `document.tcl` the text of `doc/sizing.md`.
 
 `bench/biquad_study.sp` is a study deck, never signed off: the biquad at the design point with the real quads and array and ideal amplifiers, tuned by the 90 degree lock, which prints the notch depth by AC, by a small-pilot transient and with a 200 mVpp 10 Hz signal present (residue at 80, 100 and 120 Hz), and both amplifiers' offset gains. `bench/biquad_study_plan.sp` is the same on the plan's elements, for comparison. Each run takes about a minute: `tclsh bench/run.tcl bench/biquad_study.sp build/study/ss_0 -process ss -temp 0 -res high -cap high`.
 
 `make otadata` simulates the OTA candidate's devices, a half circuit of its first stage and 100 mismatch samples of its input pair at thirteen corners (`build/analysis/otadata_CORNER.txt`), and `tclsh analysis/ota.tcl` turns these tables into the candidate's headroom and offset. The candidate's sizes and currents are parameters of the decks, set with `make otadata OTAPARAMS="vcm=0.9 i1=0.2u i2=0.8u"`. A changed `OTAPARAMS` does not rebuild existing tables, so remove them first.
+
+`make otabench` runs `bench/ota.sp`, the biquad at the design point with `lsf_ota` as integrator A, at the nine corners of the hand analysis (`build/analysis/otabench_CORNER.txt`). `make sizing` takes each corner's loaded A0 and loop crossover from these tables in place of the global figures of the options `-a0`, `-fu_hz` and `-beta`.
 
 ## Cells
 
@@ -57,7 +59,9 @@ A bench runs outside signoff at any corner:
 
 `-process` takes a section of the kit's combined library, and `-res` and `-cap` a pair that the kit has (typ/typ, high/high, high/low, low/high, low/low). `-seed N` draws one sample of the kit's mismatch under a `_mm` section, as signoff does, and is refused for a deck that sets its own seed. Every option is checked before the run folder is made. A figure is a line `name = value` of the ngspice log, and a value that is not one plain real number (a complex pair, `nan`, trailing text) fails the run with the figure's name. A failed run prints no figures and leaves the ngspice logs in its run folder.
 
-Three benches hold `lsf_ota` in the setting of the study deck: the biquad at the design point with the OTA as integrator A, the real quads and array, and an ideal integrator B. Each finds its own operating point from a sweep of the supply, because ngspice's own start fails on this circuit.
+`bench/ota.sp` loads `lsf_ota` as integrator A of the biquad at the design point, with the real quads and array and an ideal amplifier as integrator B. It locks VC at 100 Hz as the study does and prints the OTA's figures at the lock: A0 at 100 Hz, the differential loop's crossover and phase margin by a voltage and a current injection at the OTA's inputs, the common-mode loop's from the VCM pin, the supply current with IBIAS's share, the output's common-mode error and the OTA's input noise at 10 and 100 Hz. The noise comes from a second `lsf_ota` held at the first one's operating point with its inputs on AC ground, so the quads' noise is not in it. A run takes about 10 seconds.
+
+Three more benches hold `lsf_ota` in the same setting for its large-signal figures. Each finds its own operating point from a sweep of the supply, because ngspice's own start fails on this circuit.
 
 | bench | what it prints |
 | --- | --- |
