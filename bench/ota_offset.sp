@@ -15,6 +15,11 @@
 .csparam supply={vdd}
 .csparam commonmode={vcm}
 .option reltol=1e-5 abstol=1e-15 vntol=1e-9
+* 1 TOhm from every node to ground: in one mismatch sample at tt 0 C the
+* supply sweep's gmin stepping drove the nulling resistor's node, which has
+* no other DC path, so far that the kit's resistor model failed. It moves the
+* offset by under 0.1 uV.
+.option rshunt=1e12
 
 * The offset hardly moves with VC, so the deck holds VC at 0.13 V, near
 * the lock at every corner, and needs no lock of its own

@@ -365,3 +365,79 @@ The change was reviewed against the specification and the plan alone, with small
      - The ``two_tone`` bench reports the residue from 70 to 130 Hz.
      - The ``two_tone`` bench.
      - open (``lsf:bench:two_tone``)
+
+Review of the OTA
+-----------------
+
+The OTA's schematic was reviewed as an architecture change by a helper that saw only the specification, the plan, the plan's review, the change's description and the first netlist (the 20/4 um standard-threshold pair, 2/8 um units, 10 um nulling resistors). The reviewer ran the OTA alone in test circuits of its own: loaded loops with 5 MOhm and 2 pF a side at five processes, 0, 27 and 70 C and 1.2 and 1.14 V, noise, swing, 400 mismatch samples at tt 27 C, start-up from a dead state, and three variants. It did not simulate the biquad, layout, extraction or mismatch at other corners. The cases are below in our words, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR4-1
+     - A0 is 68.8 dB at fs 70 C and 66.8 dB there at 1.14 V (reviewer's load), 71.3 dB at ff 70 C 1.14 V; the plan aims at 80 dB and no corner reaches it. The first-stage output sits one driver VSG (0.19 to 0.61 V) below VDD, so at fs 70 C the loads keep 195 mV and at sf 0 C 1.14 V the pair 182 mV.
+     - high
+     - The row asks 70 dB, 4 dB above the 65.9 dB that the gain lead needs at ff 0 C (Hand sizing), and the hand analysis now budgets the phase with the bench's A0 and crossover at every corner. With the extracted quads and array the least locked figure is 73.3 dB (ff 70 C). fs 70 C gives 69.0 dB, where the quads' self-admittance of 5.7 G lets the lead stay in its allotment down to about 64 dB. A level shift between the stages, inside the 3 uA, is the lever left; a seventh sink pair gave +1.0 to 1.6 dB and was not taken.
+     - ``ota_a0`` on ``bench/ota.sp`` at the six corners; the crossing runs in OTA, Figures per corner.
+     - open at the crossing (``lsf:crossing:ota_a0_fs_70``)
+   * - DR4-2
+     - The 20/4 um standard-threshold pair's flicker noise is 2.55 times an lvt pair's of the same area; input noise is 5.8 to 6.4 uVrms from 10 to 110 Hz, which scales to about 115 uVrms at the output against the plan's 40 uVrms of OTA flicker.
+     - high
+     - The pair is now 40/8 um a side (4 times the area). The bench measures OTA A's own noise at the filter's output: 15.2 to 46.5 uVrms at the six corners, over half of the 40 uVrms allotment in power at tt 70 C, ff 0 C and ff 70 C. The quads' self-admittance sets the noise gain (14.7 at ff 70 C), as it sets the quads' own noise (``lsf:budget:quad_noise``).
+     - ``ota_noise_out`` (information, as the specification's noise row is) on ``bench/ota.sp``; ``ota-1.9`` and ``ota-1.11`` in ``tests/ota.test``; the ``noise`` bench of the biquad.
+     - open (``lsf:budget:ota_noise``)
+   * - DR4-3
+     - Integrator A's swing at 20 % gain loss is 116 to 130 mV a side at 1.2 V and 74 to 84 mV at 1.14 V (reviewer's load); the need of signal, offsets and 3 sigma common-mode error is about 78 mV before the interference, which the plan does not state.
+     - high
+     - ``bench/ota_swing.sp`` measures the swing a side at 20 % gain loss and at 1 % HD3 in the biquad. With the measured offset (0.46 mV sigma) the need is 78.3 mV at ff 0 C, and 88 mV with the common-mode row's 10 mV. The rows ask 90 mV, and the six corners give 102.6 mV or more. sf 0 C gives 86.3 mV, which is 17 mV over its own need. At 1.14 V, ss 0 C gives 67.6 mV and ff 70 C 74.6 mV, short of their own needs of about 70 and 83 mV. The interference is the design's largest, equal to the largest signal (OTA, Output swing). More room for the driver, or integrator A scaled further, is the lever.
+     - ``bench/ota_swing.sp``; the ``two_tone`` bench of the biquad.
+     - open at the low-supply crossings (``lsf:crossing:ota_swing_low_supply``)
+   * - DR4-4
+     - The output common mode moves 2.3 mV for each 1 % of ratio error between the tail and the loads' current; 200 samples at tt 27 C gave 5.1 mV mean and 5.7 mV sigma, up to 20 mV.
+     - medium
+     - The bias is now on 4/16 um units (``lsf_mirror_n_w4_l16_a1_b2``): 3.6 mV sigma and 4.7 mV mean in 50 fixed-seed samples at tt 27 C (scratch run, deck not kept). Stronger sense devices would cut the sigma to 2.0 to 2.7 mV but cost the common-mode loop 15 degrees at ff 70 C, so they were not taken. The nominal error is 3.5 to 8.0 mV at every corner and crossing.
+     - ``ota_cm_error`` on ``bench/ota.sp`` (within 10 mV); ``ota_offset_sigma`` samples the input offset only
+     - built, passing nominally
+   * - DR4-5
+     - Margins are thin at the low-capacitance corners: 57.6 degrees differential and 59.0 to 61.7 common-mode at ff 70 C (reviewer's load); the bench with two injections found 57.9 degrees there.
+     - medium
+     - The nulling resistors grew from 10 to 26 um, which puts the Miller zero in the left half plane: 69.9 degrees differential and 66.0 common-mode at ff 70 C with the extracted quads and array, and no margin under 66 degrees at any corner or crossing.
+     - ``ota_pm_dm`` and ``ota_pm_cm`` on ``bench/ota.sp``; ``ota-1.3`` refuses the hand estimate with the resistor doubled or halved.
+     - built, passing
+   * - DR4-6
+     - In a unity-gain buffer the input common mode follows the output, and the tail's finite output resistance closes a positive common-mode loop, so a loop broken at the sense gates reads wrongly.
+     - low
+     - The bench measures the common-mode loop in integrator A, with the virtual grounds' common mode held by the quads, from the OTA's VCM pin (T = H / (1 - H)); the hand estimate agrees within 11 % (crossover).
+     - ``ota-1.5`` and ``ota-1.6`` in ``tests/ota.test``.
+     - built, passing
+   * - DR4-7
+     - The start-up circuit is worth keeping: from a dead state (first-stage outputs at VDD, outputs and virtual grounds at VSS) it recovers in 10 to 12 us, against 1.3 to 3.1 ms without it. It triggers only below 0.38 to 0.55 V on both outputs, and leaks 2.6 pA or less onto the first-stage outputs.
+     - low
+     - Kept. ``bench/ota_startup.sp`` starts integrator A from VSS, VDD, the drivers off, a supply ramp and held inputs, with ``.ic`` on the inner nodes; every start ends at the operating point within 31 us (101 us from the ramp). Removing the detectors fails every start (299 mV); removing the pull-downs is caught only by the drivers-off start's settling (0.34 to 2.47 ms against 0.1 ms), because ``Gin`` and ``G21`` pull the virtual grounds up in this circuit. Detector threshold and leakage were not measured here.
+     - ``bench/ota_startup.sp``.
+     - built, passing; faults ``ota_startup_stuck`` and ``ota_no_startup`` caught
+   * - DR4-8
+     - The standard-threshold pair is justified (sf 0 C: 74.7 against 67.7 dB, 72.1 against 54.3 dB at 1.14 V), but the plan names ``nfet_01v8_lvt``; the sense device keeps only 40 mV at sf 0 C 1.14 V.
+     - medium
+     - The OTA's page gives the reason and the figures (OTA, How the schematic was reached), and the pair primitive has both flavours. The plan's text is the plan's; our drawn headroom is in OTA, Headroom of the schematic (the feedback pair keeps 100 mV at sf 0 C and 142 mV at ss 0 C 1.14 V).
+     - ``bench/ota_margins.sp`` at every corner and crossing.
+     - answered
+   * - DR4-9
+     - Area: about 3,400 um2 of gate and 3,200 um2 of MIM a side of the supply; with wells and rings 10,000 to 15,000 um2 an OTA against 10,000 allotted.
+     - low
+     - The layout of the next step measures it against the allotment; the 300,000 um2 limit has room.
+     - The ``area`` row and the OTA layout.
+     - open (``lsf:cell:lsf_ota``)
+   * - DR4-10
+     - The change's table left out tt 0 C, tt 70 C and ss 0 C at 1.14 V.
+     - low
+     - The bench runs at the six corners in signoff and at every crossing outside CI (OTA, Figures per corner).
+     - ``bench/ota.sp``.
+     - built, passing

@@ -43,8 +43,9 @@ The hand analysis is `analysis/sizing.tcl` with its parts beside it: `devicedata
 | `lsf_quad_wW_lL_nN` | four equal `lsf_mosres` in a common-centroid stack, inside a p-tap ring on VSS and an n-well ring on VDD | `INP INN OUTP OUTN GD GC W VDD VSS` |
 | `lsf_diffpair_wW_lL_fF`, `lsf_diffpair_svt_wW_lL_fF` | two `nfet_01v8_lvt` devices, or standard-threshold `nfet_01v8` in the `svt` cell, of F fingers of W by L um in one A B B A row, a dummy at each end, on a p-tap strip. The OTA uses the `svt` pair, whose larger VGS lowers the common source and gives the pair more drain-source voltage and the OTA more gain | `DA DB GA GB S B` |
 | `lsf_mirror_T_wW_lL_aA_bB` | a diode of A fingers and an output of B fingers, `nfet_01v8_lvt` (T = `n`) or `pfet_01v8_lvt` (T = `p`), in one row with a dummy at each end, on its tap strip | `DREF DOUT S B` |
+| `lsf_ota` | fully balanced two-stage Miller OTA with common-mode feedback and start-up, from the pair `lsf_diffpair_svt_w5_l8_f8`, the bias mirror `lsf_mirror_n_w4_l16_a1_b2` and kit devices; schematic only so far (`netlist/lsf_ota.spice`) | `INP INN OUTP OUTN VCM IBIAS VDD VSS` |
 
-The library builds the quads of 13, 9, 6 and 1 segments of W = 0.42 um, L = 20 um, the six-capacitor array `lsf_capmim_c26_12_12_s28p7` of 28.7 um units, 26 a capacitor for C1 and 12 for C2 and Cf, the input pairs `lsf_diffpair_w5_l4_f4` and `lsf_diffpair_svt_w5_l4_f4` and the 1:2 mirrors `lsf_mirror_n_w2_l8_a1_b2` and `lsf_mirror_p_w2_l8_a1_b2`. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. `make layout` takes the quads' segment counts from `layout/sizes.tcl`, which the hand analysis writes, and `tests/sizes.test` checks that every chosen quad has its netlist and is signed off. One generator run draws a cell of any size:
+The library builds the quads of 13, 9, 6 and 1 segments of W = 0.42 um, L = 20 um, the six-capacitor array `lsf_capmim_c26_12_12_s28p7` of 28.7 um units, 26 a capacitor for C1 and 12 for C2 and Cf, the input pairs `lsf_diffpair_w5_l4_f4`, `lsf_diffpair_svt_w5_l4_f4` and `lsf_diffpair_svt_w5_l8_f8` (the OTA's) and the 1:2 mirrors `lsf_mirror_n_w2_l8_a1_b2`, `lsf_mirror_p_w2_l8_a1_b2` and `lsf_mirror_n_w4_l16_a1_b2` (the OTA's bias). A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. `make layout` takes the quads' segment counts from `layout/sizes.tcl`, which the hand analysis writes, and `tests/sizes.test` checks that every chosen quad has its netlist and is signed off. One generator run draws a cell of any size:
 
     LSF_GENERATOR=lsf_quad LSF_PARAMS="w 0.42 l 20 n 13" LSF_OUTDIR=build/mag \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/make_cell.tcl
@@ -59,7 +60,7 @@ A bench runs outside signoff at any corner:
 
 `-process` takes a section of the kit's combined library, and `-res` and `-cap` a pair that the kit has (typ/typ, high/high, high/low, low/high, low/low). `-seed N` draws one sample of the kit's mismatch under a `_mm` section, as signoff does, and is refused for a deck that sets its own seed. Every option is checked before the run folder is made. A figure is a line `name = value` of the ngspice log, and a value that is not one plain real number (a complex pair, `nan`, trailing text) fails the run with the figure's name. A failed run prints no figures and leaves the ngspice logs in its run folder.
 
-`bench/ota.sp` loads `lsf_ota` as integrator A of the biquad at the design point, with the real quads and array and an ideal amplifier as integrator B. It locks VC at 100 Hz as the study does and prints the OTA's figures at the lock: A0 at 100 Hz, the differential loop's crossover and phase margin by a voltage and a current injection at the OTA's inputs, the common-mode loop's from the VCM pin, the supply current with IBIAS's share, the output's common-mode error and the OTA's input noise at 10 and 100 Hz. The noise comes from a second `lsf_ota` held at the first one's operating point with its inputs on AC ground, so the quads' noise is not in it. A run takes about 10 seconds.
+`bench/ota.sp` loads `lsf_ota` as integrator A of the biquad at the design point, with the real quads and array and an ideal amplifier as integrator B. It locks VC at 100 Hz as the study does and prints the OTA's figures at the lock: A0 at 100 Hz, the differential loop's crossover and phase margin by a voltage and a current injection at the OTA's inputs, the common-mode loop's from the VCM pin, the supply current with IBIAS's share, the output's common-mode error, the OTA's input noise at 10 and 100 Hz, and OTA A's own noise at the filter's output from 10 to 110 Hz. The noise comes from a second `lsf_ota` held at the first one's operating point with its inputs on AC ground, so the quads' noise is not in it. A run takes about 10 seconds. `bench/ota_margins.sp` is a study deck, never signed off, that prints VDS - VDSAT of each device group of `lsf_ota` in the same circuit at a VC given with `-params "vc=V"`.
 
 Three more benches hold `lsf_ota` in the same setting for its large-signal figures. Each finds its own operating point from a sweep of the supply, because ngspice's own start fails on this circuit.
 
@@ -73,4 +74,4 @@ Three more benches hold `lsf_ota` in the same setting for its large-signal figur
 
     tclsh bench/samples.tcl bench/ota_offset.sp build/bench/ota_offset_tt_27 offset_mv 100 -process tt_mm -temp 27
 
-The design is described in `doc/`: the quad (`doc/quad.md`), the hand sizing (`doc/sizing.md`, generated), the capacitor array and guard rings (`doc/capmim.md`), the input pair (`doc/diffpair.md`), the mirrors (`doc/mirror.md`) and the OTA requirements (`doc/ota.md`). The design review's findings with the state of their tests are in `doc/design_review.rst`.
+The design is described in `doc/`: the quad (`doc/quad.md`), the hand sizing (`doc/sizing.md`, generated), the capacitor array and guard rings (`doc/capmim.md`), the input pair (`doc/diffpair.md`), the mirrors (`doc/mirror.md`) and the OTA (`doc/ota.md`). The design review's findings with the state of their tests are in `doc/design_review.rst`.
