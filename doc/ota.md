@@ -205,6 +205,23 @@ With the offset that the samples below measure (0.46 mV sigma), the largest need
 - sf 0 C gives 86.3 mV. That is short of the row but 17 mV over sf 0 C's own need, about 69 mV.
 - ff 70 C at 1.14 V gives 74.6 mV, short of its own need of about 83 mV. ss 0 C at 1.14 V gives 67.6 mV against its own need of about 70 mV. Both crossings are misses (`lsf:crossing:ota_swing_low_supply`).
 
+Integrator A's swing margin at each corner and crossing sets the 20 % gain-loss swing against that corner's own need. The need is the signal's 33.3 mV, plus the interference's 23.1 mV, plus 3 sigma of 0.46 mV through both OTAs' offset gains from Hand sizing, Swing of integrator A, plus the corner's own common-mode error from the start-up table. fs 70 C is not a corner of the hand analysis, so it takes fs 0 C's gains, and the 1.14 V runs take those of their corner at 1.2 V.
+
+| run | offset gains A / B | offsets, 3 sigma (mV) | common-mode error (mV) | need (mV) | swing at 20 % gain loss (mV) | margin (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt 27 C | 6.5 / 8.1 | 14.3 | 4.8 | 75.5 | 115.0 | +39.5 |
+| tt 0 C | 6.3 / 7.9 | 13.9 | 4.3 | 74.7 | 117.5 | +42.8 |
+| tt 70 C | 6.6 / 8.3 | 14.6 | 5.6 | 76.6 | 110.5 | +33.9 |
+| ss 0 C, high passives | 3.4 / 4.3 | 7.6 | 5.5 | 69.5 | 104.7 | +35.2 |
+| ss 70 C, high passives | 4.1 / 5.1 | 9.0 | 7.0 | 72.5 | 102.4 | +29.9 |
+| ff 0 C, low passives | 9.9 / 12.4 | 21.9 | 3.5 | 81.8 | 124.0 | +42.2 |
+| ff 70 C, low passives | 9.8 / 12.3 | 21.7 | 5.0 | 83.1 | 115.7 | +32.6 |
+| sf 0 C | 3.8 / 4.7 | 8.3 | 4.0 | 68.7 | 86.3 | +17.6 |
+| fs 0 C | 8.2 / 10.3 | 18.2 | 5.0 | 79.6 | 120.4 | +40.8 |
+| fs 70 C (fs 0 C's gains) | 8.2 / 10.3 | 18.2 | 8.0 | 82.6 | 111.7 | +29.1 |
+| ss 0 C, high passives, 1.14 V | 3.4 / 4.3 | 7.6 | 5.6 | 69.6 | 67.6 | -2.0 |
+| ff 70 C, low passives, 1.14 V | 9.8 / 12.3 | 21.7 | 5.0 | 83.1 | 74.6 | -8.5 |
+
 The gain falls at about half the headroom VDD - VCM - VDSAT5, not at its end (test `ota_large-1.1`, a listed miss). The 80/4 um driver's gds is already 2.6 times its value at VDD - VCM when its VSD is down to 179 mV.
 
 Offset: `bench/ota_offset.sp` takes the input offset at VC = 0.13 V, where the offset hardly depends on VC, as Vos = Vout / A - Vin with A from AC at 0.1 Hz. In 100 fixed-seed samples through `bench/samples.tcl` (`make ota-offset`) it is -0.075 mV mean and 0.450 mV sigma at tt 27 C, and -0.077 and 0.460 mV at sf 0 C. The Pelgrom estimate from the kit's mismatch coefficients is 0.505 and 0.511 mV: the pair gives 0.269 mV, and the loads, referred through gm3 / gm1 = 0.63, give most of the rest. signoff's 30 samples at tt 0 C give 0.408 mV sigma.
