@@ -13,7 +13,7 @@ SEGMENTS = $(SIZED) 1
 QUADS = $(foreach n,$(SEGMENTS),build/mag/lsf_quad_w0p42_l20_n$(n).mag)
 CAPMIM = lsf_capmim_c26_12_12_s28p7
 RING = lsf_guardring_w10_h10
-DIFFPAIRS = lsf_diffpair_w5_l4_f4 lsf_diffpair_svt_w5_l4_f4 lsf_diffpair_svt_w5_l8_f8
+DIFFPAIRS = lsf_diffpair_w5_l4_f4 lsf_diffpair_w2p5_l20_f4
 MIRRORS = lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2 lsf_mirror_n_w4_l16_a1_b2
 
 CORNERS = tt_27 tt_0 tt_70 ss_0 ss_70 ff_0 ff_70 sf_0 fs_0
@@ -28,14 +28,14 @@ corner_sf_0 = -process sf -temp 0
 corner_fs_0 = -process fs -temp 0
 DEVICEDATA = $(foreach corner,$(CORNERS),build/analysis/devicedata_$(corner).txt)
 
-# OTA candidate corners: the nine above, the crossings at 70 C and the low supply
+# OTA device corners: the nine above, the crossings at 70 C and the low supply
 corner_sf_70 = -process sf -temp 70
 corner_fs_70 = -process fs -temp 70
 corner_ss_0_lowv = $(corner_ss_0) -vdd 1.14
 corner_ff_70_lowv = $(corner_ff_70) -vdd 1.14
 OTACORNERS = $(CORNERS) sf_70 fs_70 ss_0_lowv ff_70_lowv
 OTADATA = $(foreach corner,$(OTACORNERS),build/analysis/otadata_$(corner).txt)
-# Candidate sizes and currents, for example OTAPARAMS="vcm=0.9 i1=0.3u i2=0.7u"
+# Sizes other than lsf_ota's, for a study, for example OTAPARAMS="vcm=0.9 w5=120 l5=6"
 OTAPARAMS = vcm=0.9
 # The mismatch samples need the kit's _mm section of the corner's process
 mismatch_corner = -process $(word 2,$(corner_$(1)))_mm $(wordlist 3,$(words $(corner_$(1))),$(corner_$(1)))
@@ -43,7 +43,7 @@ INTEGRATOR = $(foreach corner,tt_27 ss_0,build/analysis/integrator_$(corner).txt
 OTABENCH = $(foreach corner,$(CORNERS),build/analysis/otabench_$(corner).txt)
 OTAOFFSET = $(foreach corner,tt_27 sf_0,build/bench/ota_offset_$(corner).txt)
 # Netlists of the biquad around lsf_ota
-BIQUAD_NETLISTS = netlist/lsf_ota.spice netlist/lsf_diffpair_svt_w5_l8_f8.spice netlist/lsf_mirror_n_w4_l16_a1_b2.spice netlist/$(CAPMIM).spice \
+BIQUAD_NETLISTS = netlist/lsf_ota.spice netlist/lsf_diffpair_w2p5_l20_f4.spice netlist/lsf_mirror_n_w4_l16_a1_b2.spice netlist/$(CAPMIM).spice \
 	$(foreach n,$(SIZED),netlist/lsf_quad_w0p42_l20_n$(n).spice netlist/lsf_mosres_w0p42_l20_n$(n).spice)
 
 .PHONY: all layout check-layout bench-quad devicedata otadata otabench ota-offset sizing-build sizing integrator test tests signoff clean
@@ -73,8 +73,7 @@ build/mag/$(RING).mag: layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_gua
 	    || { cat build/mag/lsf_guardring.out; exit 1; }
 
 build/mag/lsf_diffpair_w5_l4_f4.mag: PAIR_PARAMS = w 5 l 4 f 4
-build/mag/lsf_diffpair_svt_w5_l4_f4.mag: PAIR_PARAMS = flavour svt w 5 l 4 f 4
-build/mag/lsf_diffpair_svt_w5_l8_f8.mag: PAIR_PARAMS = flavour svt w 5 l 8 f 8
+build/mag/lsf_diffpair_w2p5_l20_f4.mag: PAIR_PARAMS = w 2.5 l 20 f 4
 $(foreach cell,$(DIFFPAIRS),build/mag/$(cell).mag): layout/make_cell.tcl layout/lsf_common.tcl layout/lsf_diffpair.tcl
 	@mkdir -p build/mag
 	LSF_GENERATOR=lsf_diffpair LSF_PARAMS="$(PAIR_PARAMS)" LSF_OUTDIR=build/mag \

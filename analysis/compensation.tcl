@@ -23,10 +23,31 @@ proc sizing::least_depth {corners ratio qp} {
 # and a lead from the same phase (beside the direct pair).  Drawn from the
 # same MIM as C, the ratio holds at every corner.  The least depth has a
 # single peak in the ratio, so a ternary search finds it.
+#
+# We use the pair that gives the largest least depth even when the corners
+# already meet the allotment, because with none the compensation bench
+# compares a netlist with itself.  None is used only when that pair rounds
+# to 0 fF or buys less than compensation_gain_db.
 proc sizing::choose_compensation {corners qp c_pf} {
     variable compensation_gain_db
     variable phase_allotment_deg
-    variable depth_min_db
+
+    # Inputs
+    if {![dict size $corners]} {
+        error "no corners to choose a compensation capacitor for"
+    }
+    dict for {corner figures} $corners {
+        foreach name {phase_a phase_12} {
+            if {![dict exists $figures $name]} {
+                error "$corner has no $name figure for the compensation"
+            }
+            if {![finite [dict get $figures $name]]} {
+                error "$corner has no $name figure for the compensation ('[dict get $figures $name]')"
+            }
+        }
+    }
+
+    # Largest least depth
     set span 0.0
     dict for {corner figures} $corners {
         set span [expr {max($span, abs([dict get $figures phase_a]) + abs([dict get $figures phase_12]))}]
@@ -50,6 +71,7 @@ proc sizing::choose_compensation {corners qp c_pf} {
     set best [format "%.1f fF %s" [expr {abs($best_ff)}] \
         [expr {$kind eq "cross" ? "from the opposite input phase" : "from the same input phase"}]]
 
+    # Phase error without it
     set phases {}
     set sizes {}
     dict for {corner figures} $corners {
@@ -60,27 +82,26 @@ proc sizing::choose_compensation {corners qp c_pf} {
     lassign [pick $phases greatest] lead_corner lead_value
     lassign [pick $phases least] lag_corner lag_value
     set worst_deg [degrees $worst_value]
-
-    if {$worst_deg <= $phase_allotment_deg && $without >= $depth_min_db} {
-        set reason [format "without it the phase error at integrator A is at most %.3f degrees (%s), within the %g degree allotment, and the least depth is %.1f dB" \
-            $worst_deg $worst_corner $phase_allotment_deg $without]
-        if {$kind ne "none"} {
-            append reason [format ". The best capacitor, %s, would raise the least depth to %.1f dB" $best $with]
-        }
-        return [dict create kind none c_ff 0.0 ratio 0.0 without $without with $without reason $reason]
-    }
-    if {$kind eq "none" || $with - $without < $compensation_gain_db} {
-        set reason [format "no fixed capacitor raises the least depth by %g dB or more (%.1f dB at best), since integrator A runs from %.3f degrees at %s to %.3f degrees at %s and one capacitor turns every corner alike" \
-            $compensation_gain_db $with [degrees $lag_value] $lag_corner [degrees $lead_value] $lead_corner]
-        return [dict create kind none c_ff 0.0 ratio 0.0 without $without with $without reason $reason]
-    }
-    if {$worst_deg > $phase_allotment_deg} {
-        set reason [format "without it the phase error at integrator A reaches %.3f degrees at %s, past the %g degree allotment, and with it the least depth rises from %.1f to %.1f dB" \
-            $worst_deg $worst_corner $phase_allotment_deg $without $with]
+    if {$worst_deg <= $phase_allotment_deg} {
+        set reason [format "without it the phase error at integrator A is at most %.3f degrees (%s), within the %g degree allotment" \
+            $worst_deg $worst_corner $phase_allotment_deg]
     } else {
-        set reason [format "without it the least depth is %.1f dB, below the %g dB limit, and with it %.1f dB" \
-            $without $depth_min_db $with]
+        set reason [format "without it the phase error at integrator A reaches %.3f degrees at %s, past the %g degree allotment" \
+            $worst_deg $worst_corner $phase_allotment_deg]
     }
+
+    # Pick
+    if {$kind eq "none"} {
+        append reason [format ", and the least depth is %.1f dB without and with the best capacitor, which rounds to 0 fF" $without]
+        return [dict create kind none c_ff 0.0 ratio 0.0 without $without with $without reason $reason]
+    }
+    if {$with - $without < $compensation_gain_db} {
+        append reason [format ", and the best capacitor, %s, would raise the least depth only from %.1f to %.1f dB (%.2f dB), less than the %g dB a capacitor must buy, since integrator A runs from %.3f degrees at %s to %.3f degrees at %s and one capacitor turns every corner alike" \
+            $best $without $with [expr {$with - $without}] $compensation_gain_db [degrees $lag_value] $lag_corner [degrees $lead_value] $lead_corner]
+        return [dict create kind none c_ff 0.0 ratio 0.0 without $without with $without reason $reason]
+    }
+    append reason [format ", and with it the least depth over the corners rises from %.1f to %.1f dB, the most that one capacitor gives" \
+        $without $with]
     dict create kind $kind c_ff [expr {abs($best_ff)}] ratio $ratio without $without with $with reason $reason
 }
 

@@ -182,14 +182,17 @@ proc sizing::doc_text {result command} {
 
     lappend text "### Compensation"
     lappend text "A compensation capacitor Cc must sit in parallel with the devices whose term it trims, from the input phase that they carry. Beside `Gin`'s direct pair, from each input phase to the same-side virtual ground of integrator A, it adds s Cc to the differential current and leads by Cc / C. Beside the cross pair, from the opposite input phase, it subtracts s Cc and lags by as much. The distributed residual of a quad is a lag, because the direct pair holds more channel charge than the cross pair, so only the same-phase capacitor can cancel it. From the opposite phase the capacitor adds the same lag again. This corrects the plan, which draws the compensation as a cross-coupled capacitor from the opposite input phase, as in the paper's Fig. 1. That wiring holds only where the resistor it compensates is itself cross-wired. The study bench `bench/integrator.sp` wires its capacitor in parallel with the direct pair."
+    variable compensation_gain_db
+    set rule [format "Cc is sized for the largest least depth over the corners. It is used even where every corner meets the phase allotment without it, because it still deepens the shallowest corner and gives the compensation bench a second netlist to compare. No capacitor is used when the best one rounds to 0 fF or raises the least depth by less than %g dB." \
+        $compensation_gain_db]
     if {$kind eq "none"} {
-        lappend text "No compensation capacitor is used, because [dict get $compensation reason]."
+        lappend text "$rule No compensation capacitor is used, because [dict get $compensation reason]."
     } else {
         set ratio_deg [degrees [expr {abs([dict get $compensation ratio])}]]
         set place [expr {$kind eq "direct" ? "beside `Gin`'s direct pair, from the same input phase" : "beside `Gin`'s cross pair, from the opposite input phase"}]
         set turn [expr {$kind eq "direct" ? "lead" : "lag"}]
-        set pick [format "A pair of %.1f fF is used %s, because %s. Drawn from the same MIM as C, it turns integrator A by Cc / C = %.3f degrees toward a %s at every corner." \
-            [dict get $compensation c_ff] $place [dict get $compensation reason] $ratio_deg $turn]
+        set pick [format "%s A pair of %.1f fF is used %s, because %s. Drawn from the same MIM as C, it turns integrator A by Cc / C = %.3f degrees toward a %s at every corner." \
+            $rule [dict get $compensation c_ff] $place [dict get $compensation reason] $ratio_deg $turn]
         set deeper {}
         set shallower {}
         dict for {corner figures} $corners {
@@ -270,7 +273,7 @@ proc sizing::doc_text {result command} {
     lappend text "## Swing of integrator A"
     lappend text [format "Integrator A's swing a side adds GQ / G12 of the output's signal, k of the input's interference at the notch, and the %g sigma input offsets of both OTAs. At DC the self-admittance on each virtual ground works against the feedback, so OTA A's offset reaches integrator A's output with a gain of 2 (GQ / G12) (gA + gB) / G and OTA B's with (1 + GQ / G12) (gA + gB) / G, taken in quadrature. The filter's output carries 2 (gA + gB) / G of OTA A's offset and none of OTA B's. %s" \
         $offset_sigmas [expr {$amplifier eq "" ? [format "The input offset sigma of each OTA is taken as %g mV." ${-offset_mv}]
-            : "The input offset sigma of each OTA is the candidate's own at the corner (OTA headroom and offset below)."}]]
+            : "The input offset sigma of each OTA is the Pelgrom estimate of `lsf_ota` at the corner, which the mismatch samples there check (OTA headroom and offset below)."}]]
     set rows {}
     dict for {corner figures} $corners {
         set need [dict get $figures need]
@@ -285,7 +288,7 @@ proc sizing::doc_text {result command} {
 
     if {$amplifier ne ""} {
         lappend text "## Margins at the design point"
-        lappend text [format "Each claim on VCM at every corner of the hand analysis, as the margin past its limit: the top of the tuning range over %g Hz, the depth at the lock and with the largest signal over %g dB, each quad's signal swing a side under %g of its cross overdrive, integrator A's and the output's swing need under the candidate OTA's room above VCM, and the OTA's input pair drain and load margins over %g mV. A negative figure is a claim that fails." \
+        lappend text [format "Each claim on VCM at every corner of the hand analysis, as the margin past its limit: the top of the tuning range over %g Hz, the depth at the lock and with the largest signal over %g dB, each quad's signal swing a side under %g of its cross overdrive, integrator A's and the output's swing need under `lsf_ota`'s room above VCM, and the OTA's input pair drain and load margins over %g mV. A negative figure is a claim that fails." \
             $range_high_hz $depth_min_db $swing_aim [expr {$pair_margin_min_v * 1e3}]]
         set rows {}
         dict for {corner figures} $corners {

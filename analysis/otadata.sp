@@ -1,10 +1,11 @@
-* otadata: OTA candidate device figures and half circuit at one corner
+* otadata: device figures of lsf_ota and a half circuit of its first stage at one corner
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 
-* Sizes in um and currents of one side. The input pair has nf1 fingers of w1,
-* the follower (wf, lf, ifollow) is the optional level shift.
+* Sizes of one unit in um, units in parallel and currents of one side, as
+* lsf_ota draws them. The input pair has nf1 fingers of w1 by l1, the tail
+* n2 mirror units. The follower (wf, lf, ifollow) is the optional level shift.
 .param vdd=1.2 vcm=0.9 follower=0 loopgain=1e4 rhold=1g knee=0.025
-.param w1=5 l1=4 nf1=4 i1=0.25u w2=4 l2=8 w3=16 l3=16 w5=40 l5=2 i2=0.75u w6=2 l6=8
+.param w1=2.5 l1=20 nf1=4 i1=0.25u w2=4 l2=16 n2=2 w3=16 l3=16 n3=2 w5=100 l5=6 n5=1 i2=0.75u w6=4 l6=16 n6=3
 .param wf=10 lf=0.5 ifollow=0.25u
 .param itail={2*i1}
 .param gatemid={vdd/2} gatespan={vdd/2+0.2} gategain={loopgain/(vdd/2+0.2)}
@@ -15,8 +16,19 @@
 .csparam mmswitch={MC_MM_SWITCH}
 .csparam pairwidth={w1*nf1}
 .csparam pairlength={l1}
-.csparam loadwidth={w3}
+.csparam pairunits={nf1}
+.csparam tailwidth={w2*n2}
+.csparam taillength={l2}
+.csparam tailunits={n2}
+.csparam loadwidth={w3*n3}
 .csparam loadlength={l3}
+.csparam loadunits={n3}
+.csparam driverwidth={w5*n5}
+.csparam driverlength={l5}
+.csparam driverunits={n5}
+.csparam sinkwidth={w6*n6}
+.csparam sinklength={l6}
+.csparam sinkunits={n6}
 .csparam firstcurrent={i1}
 .csparam secondcurrent={i2}
 .csparam followercurrent={ifollow}
@@ -24,8 +36,8 @@
 vvdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
 
-* Every device below runs at its own current with its drain held where the
-* candidate puts it. A gain on the drain error drives the gate. The gain's
+* Every device below runs at its own current with its drain held where
+* lsf_ota puts it. A gain on the drain error drives the gate. The gain's
 * output stays within 0.2 V of the rails (0.8 V for the followers, whose gate
 * may sit above VDD), so a loop that cannot settle stops there instead of
 * running off. A resistor from each held node to its target carries no
@@ -33,8 +45,11 @@ vvcm vcm 0 {vcm}
 * ngspice searches. Every current source fades out in the last 0.1 V before
 * its rail, so that no node runs away either.
 
+* Parallel units are one instance with m, and with mult as the offset deck
+* needs it for the kit's mismatch.
+
 * Driver M5 at I2 with its drain at VCM, so its gate is the first-stage output
-xm5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w5} l={l5}
+xm5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w5} l={l5} m={n5} mult={n5}
 bim5 d5 0 i={i2}*tanh(v(d5)/{knee})
 bm5 g5 0 v={gatemid}+{gatespan}*tanh({gategain}*(v(d5)-v(vcm)))
 rm5 d5 vcm {rhold}
@@ -43,23 +58,23 @@ rm5 d5 vcm {rhold}
 vv1 v1 0 {vdd-0.4}
 
 * Load M3 at I1 with its drain on the first-stage output
-xm3 d3 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3}
+xm3 d3 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3} m={n3} mult={n3}
 bim3 d3 0 i={i1}*tanh(v(d3)/{knee})
 bm3 g3 0 v={gatemid}+{gatespan}*tanh({gategain}*(v(d3)-v(v1)))
 rm3 d3 v1 {rhold}
 
 * Input device M1 at I1, gate on VCM, body on VSS, drain on the first-stage output
-xm1 v1 vcm s1 0 sky130_fd_pr__nfet_01v8_lvt w={w1*nf1} nf={nf1} l={l1}
+xm1 v1 vcm s1 0 sky130_fd_pr__nfet_01v8_lvt w={w1} l={l1} m={nf1} mult={nf1}
 bim1 s1 0 i={i1}*tanh(v(s1)/{knee})
 
 * Tail M2 at 2 I1 with its drain on the pair's source
-xm2 d2 g2 0 0 sky130_fd_pr__nfet_01v8_lvt w={w2} l={l2}
+xm2 d2 g2 0 0 sky130_fd_pr__nfet_01v8_lvt w={w2} l={l2} m={n2} mult={n2}
 bim2 vdd d2 i={itail}*tanh((v(vdd)-v(d2))/{knee})
 bm2 g2 0 v={gatemid}+{gatespan}*tanh({gategain}*(v(d2)-v(s1)))
 rm2 d2 s1 {rhold}
 
 * Sink M6 at I2 with its drain at VCM
-xm6 d6 g6 0 0 sky130_fd_pr__nfet_01v8_lvt w={w6} l={l6}
+xm6 d6 g6 0 0 sky130_fd_pr__nfet_01v8_lvt w={w6} l={l6} m={n6} mult={n6}
 bim6 vdd d6 i={i2}*tanh((v(vdd)-v(d6))/{knee})
 bm6 g6 0 v={gatemid}+{gatespan}*tanh({gategain}*(v(d6)-v(vcm)))
 rm6 d6 vcm {rhold}
@@ -78,10 +93,10 @@ rfl sfl v1 {rhold}
 * the driver's drain error sets the load's gate in place of the common-mode
 * feedback, which is a study aid only.
 .subckt otahalf vdd vcm x s d5 g5
-xm1 x vcm s 0 sky130_fd_pr__nfet_01v8_lvt w={w1*nf1} nf={nf1} l={l1}
+xm1 x vcm s 0 sky130_fd_pr__nfet_01v8_lvt w={w1} l={l1} m={nf1} mult={nf1}
 btail s 0 i={i1}*tanh(v(s)/{knee})
-xm3 x g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3}
-xm5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w5} l={l5}
+xm3 x g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3} m={n3} mult={n3}
+xm5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w5} l={l5} m={n5} mult={n5}
 bsink d5 0 i={i2}*tanh(v(d5)/{knee})
 bcmfb g3 0 v={gatemid}+{gatespan}*tanh({gategain}*(v(vcm)-v(d5)))
 rhold d5 vcm {rhold}
@@ -133,18 +148,42 @@ end
 
 echo "vcm_v = $&commonmode"
 echo "vdd_v = $&supply"
-let value = pairwidth
-echo "m1_w_um = $&value"
-let value = pairlength
-echo "m1_l_um = $&value"
-let value = loadwidth
-echo "m3_w_um = $&value"
-let value = loadlength
-echo "m3_l_um = $&value"
 let value = 1e6 * firstcurrent
 echo "i1_ua = $&value"
 let value = 1e6 * secondcurrent
 echo "i2_ua = $&value"
+
+* Sizes, widths of all units in parallel
+let value = pairwidth
+echo "m1_w_um = $&value"
+let value = pairlength
+echo "m1_l_um = $&value"
+let value = pairunits
+echo "m1_units = $&value"
+let value = tailwidth
+echo "m2_w_um = $&value"
+let value = taillength
+echo "m2_l_um = $&value"
+let value = tailunits
+echo "m2_units = $&value"
+let value = loadwidth
+echo "m3_w_um = $&value"
+let value = loadlength
+echo "m3_l_um = $&value"
+let value = loadunits
+echo "m3_units = $&value"
+let value = driverwidth
+echo "m5_w_um = $&value"
+let value = driverlength
+echo "m5_l_um = $&value"
+let value = driverunits
+echo "m5_units = $&value"
+let value = sinkwidth
+echo "m6_w_um = $&value"
+let value = sinklength
+echo "m6_l_um = $&value"
+let value = sinkunits
+echo "m6_units = $&value"
 
 * Gate voltages
 let value = v(vcm) - v(s1)

@@ -1,10 +1,10 @@
-* otaoffset: input offset of the OTA candidate's first stage from the kit's threshold mismatch
+* otaoffset: input offset of lsf_ota's first stage from the kit's threshold mismatch
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt_mm
 .option seed=11
 
 * The same parameters as analysis/otadata.sp, so that one set of -params serves both
 .param vdd=1.2 vcm=0.9 follower=0 loopgain=1e4 rhold=1g knee=0.025
-.param w1=5 l1=4 nf1=4 i1=0.25u w2=4 l2=8 w3=16 l3=16 w5=40 l5=2 i2=0.75u w6=2 l6=8
+.param w1=2.5 l1=20 nf1=4 i1=0.25u w2=4 l2=16 n2=2 w3=16 l3=16 n3=2 w5=100 l5=6 n5=1 i2=0.75u w6=4 l6=16 n6=3
 .param wf=10 lf=0.5 ifollow=0.25u
 .param itail={2*i1}
 .param gatemid={vdd/2} gatespan={vdd/2+0.2} gategain={loopgain/(vdd/2+0.2)}
@@ -13,7 +13,7 @@
 .csparam mmswitch={MC_MM_SWITCH}
 .csparam pairwidth={w1*nf1}
 .csparam pairlength={l1}
-.csparam loadwidth={w3}
+.csparam loadwidth={w3*n3}
 .csparam loadlength={l3}
 .csparam firstcurrent={i1}
 
@@ -23,11 +23,11 @@ vvcm vcm 0 {vcm}
 * Bias of the samples from one driver M5 at I2 with its drain at VCM, whose
 * gate is the first-stage output, and one load M3 at I1 with its drain there.
 * Their own mismatch moves both samples' sides alike.
-xm5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w5} l={l5}
+xm5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w5} l={l5} m={n5} mult={n5}
 bim5 d5 0 i={i2}*tanh(v(d5)/{knee})
 bm5 g5 0 v={gatemid}+{gatespan}*tanh({gategain}*(v(d5)-v(vcm)))
 rm5 d5 vcm {rhold}
-xm3 d3 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3}
+xm3 d3 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3} m={n3} mult={n3}
 bim3 d3 0 i={i1}*tanh(v(d3)/{knee})
 bm3 g3 0 v={gatemid}+{gatespan}*tanh({gategain}*(v(d3)-v(v1)))
 rm3 d3 v1 {rhold}
@@ -42,13 +42,17 @@ einn inn vcm diff 0 -0.5
 
 * Input pair with its loads, one sample. Both outputs are held on the
 * first-stage output, and the difference of the currents their sources take
-* is the differential output current.
+* is the differential output current. Each side's fingers or loads are one
+* instance with both m and mult: m scales the current, and mult divides the
+* kit's threshold mismatch as the separate units would average it. With m
+* alone the units would share one draw, and the offset would come out too
+* large by the square root of the units.
 .subckt offsetsample vdd inp inn out load
-xm1p xn inp s 0 sky130_fd_pr__nfet_01v8_lvt w={w1*nf1} nf={nf1} l={l1}
-xm1n xp inn s 0 sky130_fd_pr__nfet_01v8_lvt w={w1*nf1} nf={nf1} l={l1}
+xm1p xn inp s 0 sky130_fd_pr__nfet_01v8_lvt w={w1} l={l1} m={nf1} mult={nf1}
+xm1n xp inn s 0 sky130_fd_pr__nfet_01v8_lvt w={w1} l={l1} m={nf1} mult={nf1}
 btail s 0 i={itail}*tanh(v(s)/{knee})
-xm3p xn load vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3}
-xm3n xp load vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3}
+xm3p xn load vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3} m={n3} mult={n3}
+xm3n xp load vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w3} l={l3} m={n3} mult={n3}
 vn xn out 0
 vp xp out 0
 .ends offsetsample

@@ -304,7 +304,7 @@ proc sizing::analyse {data options {ota {}} {otabench {}}} {
         [list [depth_row [column $corners depth]] [phase_row [column $corners phase_compensated]] \
             [signal_depth_row [column $corners depth_signal]] [swing_row [column $corners swing_ratio]]]]
 
-    # Swing needs, with the OTA's own offset and room at each corner where
+    # Swing needs, with the OTA's Pelgrom offset and room at each corner where
     # OTA data are given, and with -offset_mv where not
     foreach corner [dict keys $corners] {
         set sigma [expr {[dict get $options -offset_mv] * 1e-3}]

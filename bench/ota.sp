@@ -8,7 +8,7 @@
 .include ../netlist/lsf_quad_w0p42_l20_n6.spice
 .include ../netlist/lsf_capmim_c26_12_12_s28p7.spice
 .include ../netlist/lsf_mirror_n_w4_l16_a1_b2.spice
-.include ../netlist/lsf_diffpair_svt_w5_l8_f8.spice
+.include ../netlist/lsf_diffpair_w2p5_l20_f4.spice
 .include ../netlist/lsf_ota.spice
 
 .param vdd=1.2 vcm=0.9 vwell=0.9 ibias=0.25u gain=1e5

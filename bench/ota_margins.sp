@@ -9,7 +9,7 @@
 .include ../netlist/lsf_quad_w0p42_l20_n9.spice
 .include ../netlist/lsf_quad_w0p42_l20_n6.spice
 .include ../netlist/lsf_capmim_c26_12_12_s28p7.spice
-.include ../netlist/lsf_diffpair_svt_w5_l8_f8.spice
+.include ../netlist/lsf_diffpair_w2p5_l20_f4.spice
 .include ../netlist/lsf_mirror_n_w4_l16_a1_b2.spice
 .include ../netlist/lsf_ota.spice
 
@@ -42,7 +42,7 @@ xamplifierb bsump bsumn outp outn cm amplifier
 op
 * One device of each group: the pair, the tail, a load, the driver, a sink,
 * the feedback pair, its reference device, its tail and the diode CMC
-let m_pair = 1000*(abs(@m.xota.xpair.xa1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xpair.xa1.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_pair = 1000*(abs(@m.xota.xpair.xa1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xpair.xa1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "pair_margin_mv = $&m_pair"
 let m_tail = 1000*(abs(@m.xota.xtail.xout1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xtail.xout1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "tail_margin_mv = $&m_tail"

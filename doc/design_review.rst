@@ -424,11 +424,11 @@ The OTA's schematic was reviewed as an architecture change by a helper that saw 
      - ``bench/ota_startup.sp``.
      - built, passing; faults ``ota_startup_stuck`` and ``ota_no_startup`` caught
    * - DR4-8
-     - The standard-threshold pair is justified (sf 0 C: 74.7 against 67.7 dB, 72.1 against 54.3 dB at 1.14 V), but the plan names ``nfet_01v8_lvt``; the sense device keeps only 40 mV at sf 0 C 1.14 V.
+     - The standard-threshold pair is justified (sf 0 C: 74.7 against 67.7 dB, 72.1 against 54.3 dB at 1.14 V), but the plan names ``nfet_01v8_lvt``; the sense device keeps only 40 mV at sf 0 C 1.14 V. Reopened: the specification's transistor list holds ``nfet_01v8_lvt``, ``pfet_01v8_lvt`` and ``nfet_03v3_nvt`` only, so the ``nfet_01v8`` pair and start-up devices fail it whatever the plan's text.
      - medium
-     - The OTA's page gives the reason and the figures (OTA, How the schematic was reached), and the pair primitive has both flavours. The plan's text is the plan's; our drawn headroom is in OTA, Headroom of the schematic (the feedback pair keeps 100 mV at sf 0 C and 142 mV at ss 0 C 1.14 V).
-     - ``bench/ota_margins.sp`` at every corner and crossing.
-     - answered
+     - ``lsf_ota`` moved onto the listed transistors: an ``nfet_01v8_lvt`` pair of 10/20 um a side (``lsf_diffpair_w2p5_l20_f4``), 100/6 um drivers, 32 um nulling resistors and ``nfet_01v8_lvt`` start-up devices, chosen from a sweep of pair geometry, driver and resistor (OTA, The move to the listed transistors). The ``svt`` flavour, its cells and netlists are gone. Every OTA row holds at the six corners on the schematic with the extracted quads and array; A0 at fs 70 C (69.3 dB) and the swing at sf 0 C and at 1.14 V stay listed.
+     - ``tests/devices.test`` (every netlist under ``netlist/`` against the list, with ``nfet_01v8`` and ``nokit_fet`` cases that fail); ``signoff run signoff/notch.toml --only spec`` at the six corners; ``bench/ota.sp``, ``bench/ota_swing.sp`` and ``bench/ota_margins.sp`` at every crossing outside CI.
+     - built, passing; ``lsf:crossing:ota_a0_fs_70``, ``lsf:crossing:ota_swing_sf_0`` and ``lsf:crossing:ota_swing_low_supply`` listed
    * - DR4-9
      - Area: about 3,400 um2 of gate and 3,200 um2 of MIM a side of the supply; with wells and rings 10,000 to 15,000 um2 an OTA against 10,000 allotted.
      - low
@@ -441,3 +441,55 @@ The OTA's schematic was reviewed as an architecture change by a helper that saw 
      - The bench runs at the six corners in signoff and at every crossing outside CI (OTA, Figures per corner).
      - ``bench/ota.sp``.
      - built, passing
+
+Fifth round: the all-lvt OTA, one operating-point start and the CI budget
+--------------------------------------------------------------------------
+
+The plan's fifth round (cases DR5-1 to DR5-6 in the plan's review record) followed the move of ``lsf_ota`` onto the specification's transistors. The cases are below in our words, with what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR5-1
+     - On a 2-core machine the CI allotments add to more than the 45 minutes kept, before any biquad bench, mismatch sample or biquad fault; each offset sample under signoff sweeps the supply before its one operating point.
+     - high
+     - One include and one operating-point start for every bench, a deck that tunes once takes every figure of that lock, and a CI time budget in the README measured on two cores.
+     - The CI budget of the one-include work.
+     - open (the CI budget and the shared bench include are not built yet)
+   * - DR5-2
+     - A start-up bench that begins at the working state passes with a stuck common-mode loop or a dead start-up branch.
+     - medium
+     - Start-up benches start from ``.ic`` at each rail with ``uic`` at every corner, and never from the working state.
+     - ``bench/ota_startup.sp`` today starts from each rail, from the drivers off, from a supply ramp and with the inputs held low, and the faults ``ota_startup_stuck`` and ``ota_no_startup`` fail it; the biquad's ``startup`` bench is not built yet.
+     - OTA built and passing; biquad open (``lsf:bench:startup``)
+   * - DR5-3
+     - The chosen point's biquad figures came from a study with the standard-threshold pair, and the all-lvt OTA swings less at sf 0 C than that corner needs.
+     - medium
+     - Integrator A's swing margin is recomputed per corner and crossing with the built OTA's swing at 20 % gain loss and its measured offset (0.675 mV sigma at sf 0 C, 100 samples), against the signal, the largest interference and 3 sigma of both OTAs' offsets (OTA, Start-up, swing and offset). The six corners keep 28 mV or more; sf 0 C gives 62.0 against 73.0 mV, and the two 1.14 V runs miss by 11 and 16 mV. The swing rows rise from 90 to 99 mV with the larger offset.
+     - ``ota_swing_gain_loss`` and ``ota_swing_hd3`` at 99 mV in signoff; ``bench/ota_swing.sp`` at every crossing outside CI.
+     - six corners passing; ``lsf:crossing:ota_swing_sf_0`` and ``lsf:crossing:ota_swing_low_supply`` listed
+   * - DR5-4
+     - With no compensation capacitor the ``compensation`` bench compares a netlist with itself, and the opposite-phase fault has nothing to change.
+     - medium
+     - The hand analysis picks the capacitor pair that gives the largest least depth over the corners, and none only when that rounds to 0 fF or gains under 1 dB. With ``lsf_ota`` it is 15.4 fF beside ``Gin``'s direct pair, from the same phase, for a least depth of 53.1 dB against 50.0 without (Hand sizing, Compensation).
+     - ``sizing-3.11`` to ``sizing-3.16`` in ``tests/sizing.test``; ``make sizing``; the ``compensation`` bench and the ``swapped_compensation`` fault later.
+     - pick built and passing; bench and fault open (``lsf:bench:compensation``, ``lsf:fault:swapped_compensation``)
+   * - DR5-5
+     - With the wells on VCM and VCM late, the input segments' ends forward-bias into the wells.
+     - low
+     - The start-up bench gets the VCM-late case on the extracted biquad, and the power-up order is stated.
+     - The biquad's ``startup`` bench.
+     - open (``lsf:case:vcm_late``)
+   * - DR5-6
+     - The plan's area budget still allotted 200,000 um2.
+     - low
+     - The plan's own text; our area row is the specification's 0.3 mm2, and the biquad's floorplan is measured against it.
+     - The ``area`` row on the drawn biquad.
+     - open (``notch:spec:area``)

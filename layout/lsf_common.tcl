@@ -17,7 +17,6 @@ namespace eval lsf {
     variable diff_extension 0.25       ;# poly.7
     variable poly_endcap 0.13          ;# poly.8
     variable lvt_length_min 0.35       ;# poly.1b
-    variable poly_length_min 0.15      ;# poly.1a
 
     # Contacts
     variable licon_size 0.17           ;# licon.1, licon.3
@@ -65,7 +64,6 @@ namespace eval lsf {
 
     # Least and greatest lmin, lmax, wmin and wmax over every bin of the kit's models_fet.spice
     variable model_bins {
-        nfet_01v8 {l_min 0.15 l_max 20.2 w_min 0.42 w_max 1010}
         nfet_01v8_lvt {l_min 0.15 l_max 20.2 w_min 0.42 w_max 1010}
         pfet_01v8_lvt {l_min 0.35 l_max 20.2 w_min 0.42 w_max 1010}
     }
@@ -254,31 +252,19 @@ proc lsf::label_port {name number layer x0 y0 x1 y1} {
     port make $number
 }
 
-# Finger rows of lvt devices, and of standard-threshold (svt) n-type devices
+# Finger rows of lvt devices
 
-proc lsf::row_kind {type {flavour lvt}} {
-    set common {
+proc lsf::row_kind {type} {
+    set kinds {
         n {diff ndiff contact ndc tap psd tap_contact psc well "" tap_name p-tap
-            reach latchup_reach_ptap reach_rule LU.2}
+            reach latchup_reach_ptap reach_rule LU.2 model nfet_01v8_lvt fet nfetlvt}
         p {diff pdiff contact pdc tap nsd tap_contact nsc well nwell tap_name n-tap
-            reach latchup_reach reach_rule LU.3}
+            reach latchup_reach reach_rule LU.3 model pfet_01v8_lvt fet pfetlvt}
     }
-    set devices {
-        n {
-            lvt {model nfet_01v8_lvt fet nfetlvt length_min lvt_length_min length_rule {lvt gate (poly.1b)}}
-            svt {model nfet_01v8 fet nfet length_min poly_length_min length_rule {gate (poly.1a)}}
-        }
-        p {
-            lvt {model pfet_01v8_lvt fet pfetlvt length_min lvt_length_min length_rule {lvt gate (poly.1b)}}
-        }
-    }
-    if {![dict exists $devices $type]} {
+    if {![dict exists $kinds $type]} {
         error "type = '$type' is not n or p"
     }
-    if {![dict exists $devices $type $flavour]} {
-        error "flavour = '$flavour' is not [join [dict keys [dict get $devices $type]] { or }] for type $type"
-    }
-    return [dict merge [dict get $common $type] [dict get $devices $type $flavour]]
+    return [dict get $kinds $type]
 }
 
 # The tap runs below the row only, so the latch-up reach bounds the finger width
@@ -289,8 +275,8 @@ proc lsf::row_width_max {type} {
     return [lsf::grid_round [expr {$reach - $offset}]]
 }
 
-proc lsf::check_row_size {generator type width length {flavour lvt}} {
-    set kind [lsf::row_kind $type $flavour]
+proc lsf::check_row_size {generator type width length} {
+    set kind [lsf::row_kind $type]
     set model [dict get $kind model]
     set bins [dict get $lsf::model_bins $model]
 
@@ -307,11 +293,11 @@ proc lsf::check_row_size {generator type width length {flavour lvt}} {
         -min [dict get $bins w_min] -min_reason "[format %g [dict get $bins w_min]] um narrowest model bin of $model" \
         -max $width_max -max_reason $width_reason
 
-    # Each gate carries its own poly contact at the gate's width, so licon.8 can ask
-    # for a longer gate than poly.1a does
+    # Each gate carries its own poly contact at the gate's width, so licon.8 also
+    # bounds the gate length
     set contact_min [expr {$lsf::licon_size + 2 * $lsf::poly_contact_enclosure}]
     set limits [list \
-        [set lsf::[dict get $kind length_min]] "shortest [dict get $kind length_rule]" \
+        $lsf::lvt_length_min "shortest lvt gate (poly.1b)" \
         $contact_min "shortest gate around its own poly contact (licon.8)" \
         [dict get $bins l_min] "shortest model bin of $model"]
     set length_min -1
@@ -459,14 +445,14 @@ proc lsf::row_column {kind rows left} {
 # Source and drain columns go down to the bottom tracks and gates up to the top tracks,
 # nearest the row first. A net with tracks on both sides is joined past the right dummy.
 # Returns the cell outline, each track's metal2 box and the body's metal1 pad.
-proc lsf::finger_row {type width length nets gates bottom top {flavour lvt}} {
+proc lsf::finger_row {type width length nets gates bottom top} {
     namespace upvar ::lsf licon_size contact diff_contact_enclosure enclosure \
         tap_contact_enclosure tap_enclosure diff_space diff_space \
         poly_contact_pdiff_space pc_diff_space li_contact_enclosure li_enclosure li_space li_space \
         m1_mcon_enclosure m1_across m1_mcon_one_way m1_along \
         nwell_enclose_pdiff well_diff nwell_enclose_ntap well_tap \
         via1_size via1_size via1_metal_enclosure via_enclosure m2_space m2_space
-    set kind [lsf::row_kind $type $flavour]
+    set kind [lsf::row_kind $type]
     if {[llength $nets] != [llength $gates] + 1} {
         error "finger row: [llength $gates] gates need [expr {[llength $gates] + 1}] diffusion nets, not [llength $nets]"
     }
@@ -605,9 +591,9 @@ proc lsf::finger_row {type width length nets gates bottom top {flavour lvt}} {
 
 # A finger row as a cell of its own, with its ports numbered in the order given.
 # B is the body and every other port a track's net, the top track where it has two.
-proc lsf::row_cell {cell folder type width length nets gates bottom top ports {flavour lvt}} {
+proc lsf::row_cell {cell folder type width length nets gates bottom top ports} {
     lsf::new_cell $cell $folder
-    set row [lsf::finger_row $type $width $length $nets $gates $bottom $top $flavour]
+    set row [lsf::finger_row $type $width $length $nets $gates $bottom $top]
     set tracks [dict get $row tracks]
 
     set number 0

@@ -9,5 +9,5 @@ set lsf_sizes {
     c_pf 20.0
     c1_pf 43.33
     vwell_v 0.9
-    compensation {kind none c_ff 0.0}
+    compensation {kind direct c_ff 15.4}
 }

@@ -266,16 +266,19 @@ test linearity-8.2 {OTA offset gains at tt_27 against the study within 5 %, and 
 # of 2 either way.
 test linearity-8.3 {depth with the signal at ss_0 and sf_0 against the study's two-tone depth within 3 dB, and a residue half or twice the hand one not} {
     set ideal [sizing::analyse $data {-a0 1e5 -fu_hz 1e12}]
-    set rows [list [dict get $ideal compensation kind]]
+    set qp [dict get $ideal design qp]
+    set rows {}
     foreach corner {ss_0 sf_0} {
-        set hand [dict get $ideal corners $corner depth_signal]
+        # The study has no compensation capacitor, so neither has the hand figure
+        set figures [dict get $ideal corners $corner]
+        set hand [sizing::signal_depth_db [dict get $figures phase_a] [dict get $figures phase_12] $qp [dict get $figures shift]]
         set measured [dict get [study $corner] depth_two_tone_100_db]
         foreach offset {0.0 6.0206 -6.0206} {
             lappend rows [expr {abs($hand + $offset - $measured) <= 3.0}]
         }
     }
     set rows
-} {none 1 0 0 1 0 0}
+} {1 0 0 1 0 0}
 
 # The small-pilot transient (10 mVpp, no signal) against the AC depth at the
 # same lock. ss_0 49.82 against 49.79 dB, sf_0 49.07 against 48.96 dB.

@@ -14,12 +14,12 @@ proc figure {figures name} {
     return $value
 }
 
-# The kit's xhigh poly resistor of 0.35 by 26 um at tt, 27 C: 2 kohm a
+# The kit's xhigh poly resistor of 0.35 by 32 um at tt, 27 C: 2 kohm a
 # square over the effective width, two heads, and the body's tc1 of
 # -2.47e-3 and the heads' -4.3e-4 from 25 C
 proc nulling_resistor {} {
     set width [expr {0.35 - 0.056 - 0.0672 * (0.69 - 0.35)}]
-    set body [expr {2000.0 * (26 - 0.0592) / $width * (1 - 2.47e-3 * 2)}]
+    set body [expr {2000.0 * (32 - 0.0592) / $width * (1 - 2.47e-3 * 2)}]
     set heads [expr {2 * 188.2 / ($width + 1.41) * (1 - 4.3e-4 * 2)}]
     expr {$body + $heads}
 }
@@ -39,20 +39,39 @@ proc ota_hand {figures {rz_scale 1}} {
     set second [expr {$gm5 / ($gds5 + 3 * $gds_sink + $g_load)}]
     dict set hand a0 [expr {$first * $second}]
 
-    # Crossover: gm1 / (2 pi Cc) times C1 over C1 and the virtual ground's
-    # own capacitance, the pair's gates and half of each end segment's gate
+    # Feedback: C1 over C1 and the virtual ground's own capacitance, the
+    # pair's gates and half of each end segment's gate
     set virtual [expr {$cgg1 + $c_ends_vg / 2}]
     set feedback [expr {$c1 / ($c1 + $virtual)}]
-    set crossover [expr {$feedback * $gm1 / (2 * $pi * $cc)}]
-    dict set hand crossover_hz $crossover
 
-    # Margin: the second pole of the Miller pair, the pole of the nulling
-    # resistor with the first stage's node, and what remains of the zero
+    # The second pole of the Miller pair, the pole of the nulling resistor
+    # with the first stage's node, and what remains of the zero
     set node [expr {$cgg5 + $cd1 + $cd3}]
     set load [expr {$cd5 + 3 * $cd_sink + $cg_out + $c_ends_out / 2 + $c1 * $virtual / ($c1 + $virtual)}]
     set pole2 [expr {$gm5 * $cc / ($node * $load + $cc * ($node + $load))}]
     set pole3 [expr {1 / ($rz * $node)}]
     set zero [expr {$cc * (1 / $gm5 - $rz)}]
+
+    # Crossover: gm1 / (2 pi Cc) times the feedback, where that pole-zero
+    # set brings the loop to unity. The zero sits near the crossover, so
+    # its magnitude and the poles' count.
+    set low 1e3
+    set high 1e8
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set omega [expr {2 * $pi * $middle}]
+        set gain [expr {$feedback * $gm1 / ($omega * $cc) * sqrt(1 + ($omega * $zero) ** 2)
+            / sqrt((1 + ($omega / $pole2) ** 2) * (1 + ($omega / $pole3) ** 2))}]
+        if {$gain > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set crossover $middle
+    dict set hand crossover_hz $crossover
+
+    # Margin at that crossover
     set omega [expr {2 * $pi * $crossover}]
     set lag [expr {atan($omega / $pole2) + atan($omega / $pole3) + atan($omega * $zero)}]
     dict set hand pm_dm_deg [expr {90 - $lag * 180 / $pi}]
@@ -191,22 +210,22 @@ set deck [deck_copy bench/ota.sp $folder [list .endc "$extras.endc"]]
 set figures [bench_values $deck [file join $folder run]]
 set hand [ota_hand $figures]
 
-# tt 27 C: crossover 330.7 kHz against 288.1 kHz by hand
+# tt 27 C: crossover 303.9 kHz against 257.2 kHz by hand
 test ota-1.1 {the crossover against gm1 / (2 pi Cc) times the feedback factor within 20 %, and twice or half of it not} {
     set measured [figure $figures crossover_hz]
     set estimate [dict get $hand crossover_hz]
     list [within $measured $estimate 0.2] [within $measured [expr {2 * $estimate}] 0.2] [within $measured [expr {$estimate / 2}] 0.2]
 } {1 0 0}
 
-# tt 27 C: 77.47 dB against 77.43 dB by hand
+# tt 27 C: 75.11 dB against 75.08 dB by hand
 test ota-1.2 {A0 against the stages' gm / gds with G12's load within 10 %, and twice or half of it not} {
     set measured [expr {10 ** ([figure $figures a0_db] / 20)}]
     set estimate [dict get $hand a0]
     list [within $measured $estimate 0.1] [within $measured [expr {2 * $estimate}] 0.1] [within $measured [expr {$estimate / 2}] 0.1]
 } {1 0 0}
 
-# tt 27 C: margin 95.0 degrees against 91.3 by hand; with the nulling
-# resistor doubled or halved the hand figure moves well away
+# tt 27 C: margin 98.3 degrees against 81.5 by hand, a listed miss; with the
+# nulling resistor doubled or halved the hand figure gives 77.5 and 70.3
 test ota-1.3 {the differential margin within 6 degrees of the pole and zero estimate, and not of the estimate with the nulling resistor doubled or halved} {
     set measured [figure $figures pm_dm_deg]
     lmap scale {1 2 0.5} {
@@ -227,14 +246,14 @@ test ota-1.5 {the common-mode crossover against the feedback pairs' gm / (2 pi C
     list [within $measured $estimate 0.2] [within $measured [expr {2 * $estimate}] 0.2] [within $measured [expr {$estimate / 2}] 0.2]
 } {1 0 0}
 
-# tt 27 C: margin 74.9 degrees against 70.4 by hand, most of the lag the pole of CMC
+# tt 27 C: margin 76.2 degrees against 68.6 by hand, a listed miss; most of the lag the pole of CMC
 test ota-1.6 {the common-mode margin's lag past 90 degrees against the poles of CMC and the Miller pair within 25 %, and twice or half of it not} {
     set measured [expr {90 - [figure $figures pm_cm_deg]}]
     set estimate [expr {90 - [dict get $hand pm_cm_deg]}]
     list [within $measured $estimate 0.25] [within $measured [expr {2 * $estimate}] 0.25] [within $measured [expr {$estimate / 2}] 0.25]
 } {1 0 0}
 
-# tt 27 C: 2.818 uA against 11.168 x 0.25 uA = 2.792 uA
+# tt 27 C: 2.819 uA against 11.168 x 0.25 uA = 2.792 uA
 test ota-1.7 {the supply current and IBIAS's share against the mirror ratios within 5 %, and twice or half of them not} {
     set rows {}
     foreach name {idd_ua ibias_share_pct} {
@@ -245,14 +264,14 @@ test ota-1.7 {the supply current and IBIAS's share against the mirror ratios wit
     set rows
 } {1 0 0 1 0 0}
 
-# tt 27 C: 4.79 mV against 4.71 mV by hand
+# tt 27 C: 5.00 mV against 4.92 mV by hand
 test ota-1.8 {the common-mode error against the mirrors' ratio error over the feedback pairs' gm within 20 %, and twice or half of it not} {
     set measured [figure $figures cm_error_mv]
     set estimate [dict get $hand cm_error_mv]
     list [within $measured $estimate 0.2] [within $measured [expr {2 * $estimate}] 0.2] [within $measured [expr {$estimate / 2}] 0.2]
 } {1 0 0}
 
-# The twin gives 572.6 and 235.8 nV, the OTA's devices in the circuit 572.6 and 236.1 nV
+# The twin gives 456.5 and 164.9 nV at 10 and 100 Hz (tt 27 C)
 test ota-1.9 {the twin's input noise against the OTA's own devices in the circuit over the gain from one input within 2 %, and twice or half of it not} {
     set rows {}
     foreach {frequency density} [ota_noise [file join $folder run ota_noise.raw]] name {noise_10hz_nv noise_100hz_nv} {
@@ -263,7 +282,7 @@ test ota-1.9 {the twin's input noise against the OTA's own devices in the circui
     set rows
 } {10 1 0 0 100 1 0 0}
 
-# 0.12645 V against 0.12678 V with the study's ideal amplifiers
+# 0.12646 V against 0.12678 V with the study's ideal amplifiers
 test ota-1.10 {the lock within 1 % of the study's at tt_27, and twice or half of it not} {
     set handle [open [file join $root tests cases biquad_study study_tt_27.txt]]
     regexp -line {^vc_lock_v = (\S+)$} [read $handle] -> study
@@ -274,7 +293,7 @@ test ota-1.10 {the lock within 1 % of the study's at tt_27, and twice or half of
 
 # Refusals of the bench
 
-# tt 27 C: 29.2 uVrms against 26.9 uVrms by hand
+# tt 27 C: 20.9 uVrms against 20.4 uVrms by hand
 test ota-1.11 {OTA A's noise at the output against the densities and gains at 10 and 100 Hz within 15 %, and twice or half of it not} {
     set measured [figure $figures noise_out_uvrms]
     set estimate [noise_out_hand $figures]

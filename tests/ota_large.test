@@ -297,18 +297,17 @@ test ota_large-4.7 {the kit's coefficient reader refuses a missing file and a de
         [regexp {no threshold mismatch for nfet_nokit} [error_of {kit_coefficient nfet_nokit}]]
 } {1 1}
 
-# Pelgrom estimate at tt_27: the pair's 8 fingers of 5/8 um a side, each
-# 3.356 mV um / sqrt(40) times the nfet_01v8 model's own size factor
-# (1.0144 at 5/8 um), 0.1903 mV a side and 0.269 mV for the pair; the loads'
+# Pelgrom estimate at tt_27: the pair's 4 fingers of 2.5/20 um a side, each
+# 5.456 mV um / sqrt(50) (the nfet_01v8_lvt model scales only its global
+# threshold with size), 0.386 mV a side and 0.546 mV for the pair; the loads'
 # 2 x 16/16 um of pfet_01v8_lvt, 10.89 mV um / 16 / sqrt(2) = 0.481 mV a
 # side, referred through gm3 / gm1. The gm come from the bench's own
 # operating point.
 test ota_large-4.8 {the offset sigma of 30 fixed-seed samples at tt_27 within 20 % of the Pelgrom estimate of the pair and loads, and twice or half of it not} {
     set deck [deck_copy bench/ota_offset.sp [file join $runs gm] [list {echo "output_offset_mv = $&value"} \
-        "echo \"output_offset_mv = \$&value\"\nop\nlet value = 8 * @m.xota.xpair.xa1.msky130_fd_pr__nfet_01v8\[gm\]\necho \"pair_gm_s = \$&value\"\nlet value = 2 * @m.xota.xloada1.msky130_fd_pr__pfet_01v8_lvt\[gm\]\necho \"load_gm_s = \$&value\""]]
+        "echo \"output_offset_mv = \$&value\"\nop\nlet value = 4 * @m.xota.xpair.xa1.msky130_fd_pr__nfet_01v8_lvt\[gm\]\necho \"pair_gm_s = \$&value\"\nlet value = 2 * @m.xota.xloada1.msky130_fd_pr__pfet_01v8_lvt\[gm\]\necho \"load_gm_s = \$&value\""]]
     set gm [bench_values $deck [file join $runs gm run]]
-    set factor [expr {(0.008 * 8 / 8.0 + 0.992) * (0.035 * 7 / 5.0 + 0.965) * (0.001 * 56 / 40.0 + 0.999)}]
-    set pair [expr {[kit_coefficient nfet_01v8] / sqrt(5 * 8) * $factor / sqrt(8)}]
+    set pair [expr {[kit_coefficient nfet_01v8_lvt] / sqrt(2.5 * 20) / sqrt(4)}]
     set load [expr {[kit_coefficient pfet_01v8_lvt] / sqrt(16 * 16) / sqrt(2)}]
     set ratio [expr {[dict get $gm load_gm_s] / [dict get $gm pair_gm_s]}]
     set hand [expr {1e3 * sqrt(2 * $pair ** 2 + 2 * ($ratio * $load) ** 2)}]

@@ -8,14 +8,21 @@ set typical [file join $good otadata_tt_27.txt]
 set coefficients [sizing::mismatch_coefficients]
 set data [sizing::load_ota_corners $good $sizing::ota_corners]
 
+# Tables of lsf_ota as drawn, which the decks give with their defaults
+set drawn_folder [file join $cases otadata_drawn]
+set drawn [sizing::load_ota_corners $drawn_folder $sizing::ota_corners]
+
 proc millivolts {value} {
     format %.4f [expr {$value * 1e3}]
 }
 
 # The tt_27 table with some values replaced, written to the scratch folder
-proc with_values {file replacements} {
+proc with_values {file replacements {source ""}} {
     global typical scratch
-    set handle [open $typical]
+    if {$source eq ""} {
+        set source $typical
+    }
+    set handle [open $source]
     set text [read $handle]
     close $handle
     foreach {name value} $replacements {
@@ -161,6 +168,15 @@ test ota-3.4 {the worst corners of the committed tables} {
     }
 } {{sf_0 132.7 1} {fs_0 325.7 1} {fs_70 -239.4 0}}
 
+test ota-3.5 {the worst corners of lsf_ota as drawn} {
+    set analysis [sizing::ota_analyse $drawn $coefficients]
+    set rows [lmap row [dict get $analysis checks] {
+        list [dict get $row corner] [format %.1f [expr {[dict get $row value] * 1e3}]] [dict get $row pass]
+    }]
+    lassign [dict get $analysis worst offset_sigma] corner sigma
+    lappend rows [list $corner [format %.3f [expr {$sigma * 1e3}]]]
+} {{sf_0 131.0 1} {fs_0 243.1 1} {fs_70 116.5 1} {sf_0 0.770}}
+
 # OTA data files
 
 test ota-4.1 {a missing file fails and names it} {
@@ -224,11 +240,65 @@ test ota-4.11 {a VCM at VDD fails} {
     error_of {sizing::read_ota_data [with_values vcm_at_vdd.txt {vcm_v 1.2 offset_vcm_v 1.2}]}
 } "[file join $scratch vcm_at_vdd.txt] line 1: vcm_v = 1.2 is not below vdd_v = 1.2"
 
-# Second methods
+# The drawn tables also give every device's size and units
 
-test ota-5.1 {the pair's VDS by formula is within 20 mV of the half circuit at every committed corner} {
+set drawn_typical [file join $drawn_folder otadata_tt_27.txt]
+
+test ota-4.12 {a table with some of the sizes and not the rest fails} {
+    error_of {sizing::read_ota_data [file join $bad sizes_partial.txt]}
+} "[file join $bad sizes_partial.txt] has m1_units, m2_w_um, m2_l_um, m2_units, m3_units, m5_w_um, m5_l_um, m6_w_um, m6_l_um, m6_units but not m5_units, which the decks print together"
+
+test ota-4.13 {units of 1.5 and of zero fail, and 2 passes} {
+    list [error_of {sizing::read_ota_data [with_values units_half.txt {m3_units 1.5} $drawn_typical]}] \
+        [error_of {sizing::read_ota_data [with_values units_zero.txt {m6_units 0} $drawn_typical]}] \
+        [dict get [sizing::read_ota_data [with_values units_two.txt {m3_units 2} $drawn_typical]] m3_units]
+} [list "[file join $scratch units_half.txt] line 13: m3_units = 1.5 is not a whole number of units" \
+    "[file join $scratch units_zero.txt] line 19: m6_units = 0.0 must be above zero" 2.0]
+
+# The drawn tables with tt_0 taken from another file
+proc mixed_folder {name source} {
+    global drawn_folder scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob -directory $drawn_folder otadata_*.txt] {
+        file copy $path $folder
+    }
+    file copy -force $source [file join $folder otadata_tt_0.txt]
+    return $folder
+}
+
+test ota-4.14 {tables of two OTAs fail together, whichever corner comes first} {
+    set folder [mixed_folder mixed_old [file join $good otadata_tt_0.txt]]
+    list [error_of {sizing::load_ota_corners $folder {tt_27 tt_0}}] \
+        [error_of {sizing::load_ota_corners $folder {tt_0 tt_27}}]
+} [list "[file join $scratch mixed_old otadata_tt_0.txt] gives m1_w_um = 20.0 and [file join $scratch mixed_old otadata_tt_27.txt] 10.0, so the tables are not of one OTA" \
+    "[file join $scratch mixed_old otadata_tt_27.txt] gives m1_w_um = 10.0 and [file join $scratch mixed_old otadata_tt_0.txt] 20.0, so the tables are not of one OTA"]
+
+test ota-4.15 {a driver L 1.7 ppm off fails and 0.17 ppm passes, and a table without the sizes fails beside one with them} {
+    set off [mixed_folder mixed_off [with_values driver_off.txt {m5_l_um 6.00001} [file join $drawn_folder otadata_tt_0.txt]]]
+    set near [mixed_folder mixed_near [with_values driver_near.txt {m5_l_um 6.000001} [file join $drawn_folder otadata_tt_0.txt]]]
+    set handle [open [file join $drawn_folder otadata_tt_0.txt]]
+    set text [read $handle]
+    close $handle
+    set bare [file join $scratch bare_tt_0.txt]
+    set handle [open $bare w]
+    foreach name [sizing::ota_size_names] {
+        regsub -line "^$name = .*\n" $text {} text
+    }
+    puts -nonewline $handle $text
+    close $handle
+    set bare_folder [mixed_folder mixed_bare $bare]
+    list [regexp {otadata_tt_0.txt gives m5_l_um = 6.00001 and .*otadata_tt_27.txt 6.0, so} [error_of {sizing::load_ota_corners $off {tt_27 tt_0}}]] \
+        [dict size [sizing::load_ota_corners $near {tt_27 tt_0}]] \
+        [regexp {otadata_tt_0.txt gives m1_units = none and .*otadata_tt_27.txt 4.0, so} [error_of {sizing::load_ota_corners $bare_folder {tt_27 tt_0}}]]
+} {1 2 1}
+
+# Second methods, on lsf_ota as drawn
+
+test ota-5.1 {the pair's VDS by formula is within 20 mV of the half circuit at every corner of lsf_ota as drawn} {
     set far {}
-    dict for {corner values} $data {
+    dict for {corner values} $drawn {
         set figures [sizing::ota_figures $values $coefficients]
         if {abs([dict get $figures pair_vds] - [dict get $figures pair_vds_sim]) > 0.020} {
             lappend far $corner
@@ -239,23 +309,24 @@ test ota-5.1 {the pair's VDS by formula is within 20 mV of the half circuit at e
 
 test ota-5.2 {the comparison catches a formula that leaves out VGS1 at every corner} {
     set caught 0
-    dict for {corner values} $data {
+    dict for {corner values} $drawn {
         set wrong [expr {[sizing::first_stage_output [dict get $values vdd_v] [dict get $values vsg5_v]] - [dict get $values vcm_v]}]
         incr caught [expr {abs($wrong - [dict get $values pair_vds_sim_v]) > 0.020}]
     }
     set caught
 } 13
 
-test ota-5.3 {the pair's VDS with the nvt follower is within 20 mV of its half circuit} {
-    set values [sizing::read_ota_data [file join $cases otadata_follower otadata_tt_27.txt]]
+test ota-5.3 {the pair's VDS of lsf_ota as drawn with the nvt follower is within 20 mV of its half circuit} {
+    set values [sizing::read_ota_data [file join $drawn_folder follower_tt_27.txt]]
     set figures [sizing::ota_figures $values $coefficients nvt]
     expr {abs([dict get $figures pair_vds] - [dict get $figures pair_vds_sim]) <= 0.020}
 } 1
 
 # The sample sigma of N = 100 draws has a relative standard error of
 # 1 / sqrt(2 (N - 1)) = 7.1 %, so 21 % at three sigma.  Every corner reuses the
-# same draws, and the formula lies 11 to 13 % above them at all thirteen, so a
-# factor of 1.35 holds them and still catches a formula off by 2 either way.
+# same draws, and for lsf_ota as drawn the formula lies 8.5 to 9.1 % above
+# them at all thirteen, so a factor of 1.35 holds them and still catches a
+# formula off by 2 either way.
 set offset_factor 1.35
 
 proc offset_within {formula samples} {
@@ -263,9 +334,9 @@ proc offset_within {formula samples} {
     expr {$formula <= $samples * $offset_factor && $formula >= $samples / $offset_factor}
 }
 
-test ota-5.4 {the offset formula is within a factor of 1.35 of the mismatch samples at every committed corner} {
+test ota-5.4 {the offset formula is within a factor of 1.35 of the mismatch samples at every corner of lsf_ota as drawn} {
     set far {}
-    dict for {corner values} $data {
+    dict for {corner values} $drawn {
         set figures [sizing::ota_figures $values $coefficients]
         if {![offset_within [dict get $figures offset_sigma] [dict get $figures offset_sigma_sim]]} {
             lappend far $corner
@@ -276,7 +347,7 @@ test ota-5.4 {the offset formula is within a factor of 1.35 of the mismatch samp
 
 test ota-5.5 {the comparison catches the formula doubled or halved at every corner} {
     set caught 0
-    dict for {corner values} $data {
+    dict for {corner values} $drawn {
         set figures [sizing::ota_figures $values $coefficients]
         foreach scale {2.0 0.5} {
             incr caught [expr {![offset_within [expr {$scale * [dict get $figures offset_sigma]}] [dict get $figures offset_sigma_sim]]}]
@@ -303,6 +374,18 @@ test ota-6.2 {the command fails on the committed tables, whose load margin fails
     cd $here
     list $failing [regexp -line {^\| load margin .* fail \|$} $output] $missing [regexp {^error: OTA data file .* is missing} $message]
 } {1 1 1 1}
+
+test ota-6.3 {the section lists lsf_ota's devices from the drawn tables, and none from tables without sizes} {
+    set text [sizing::ota_section [sizing::ota_analyse $drawn $coefficients] "tclsh analysis/ota.tcl"]
+    set old [sizing::ota_section [sizing::ota_analyse $data $coefficients] "tclsh analysis/ota.tcl"]
+    list [regexp -line {^\| M1, input pair \| `nfet_01v8_lvt` \| 4 \| 2.5/20 \| 0.25 \|$} $text] \
+        [regexp -line {^\| M2, tail \| `nfet_01v8_lvt` \| 2 \| 4/16 \| 0.5 \|$} $text] \
+        [regexp -line {^\| M3, load \| `pfet_01v8_lvt` \| 2 \| 16/16 \| 0.25 \|$} $text] \
+        [regexp -line {^\| M5, driver \| `pfet_01v8_lvt` \| 1 \| 100/6 \| 0.75 \|$} $text] \
+        [regexp -line {^\| M6, sink \| `nfet_01v8_lvt` \| 3 \| 4/16 \| 0.75 \|$} $text] \
+        [regexp -line {^\| tt_27 \| 536 \| 438 \| 398 \| 322 \| 272 \| 357 \| 241 \| 810 \| 0.75 \|$} $text] \
+        [regexp {bench/ota.sp} $text] [regexp {candidate} $text] [regexp {W/L of a unit} $old]
+} {1 1 1 1 1 1 1 0 0}
 
 # Decks and the Makefile
 
@@ -335,5 +418,120 @@ test ota-7.2 {a failed offset run leaves no table, not even an earlier one} {
     set status [catch {exec make -s -C $copy build/analysis/otadata_tt_27.txt 2>@1} output]
     list $status [glob -nocomplain -tails -directory [file dirname $table] *.txt*]
 } {1 {}}
+
+# The committed tables must be what the decks give now, to the printed digits
+test ota-7.3 {the decks with their defaults give the drawn tt_27 table} {
+    set values [dict merge \
+        [bench_values analysis/otadata.sp [file join $scratch defaults_data] -process tt -temp 27] \
+        [bench_values analysis/otaoffset.sp [file join $scratch defaults_offset] -process tt_mm -temp 27]]
+    set table [sizing::read_ota_data [file join $drawn_folder otadata_tt_27.txt]]
+    set differ {}
+    dict for {name value} $table {
+        if {![dict exists $values $name] || abs([dict get $values $name] - $value) > 1e-5 * abs($value)} {
+            lappend differ $name
+        }
+    }
+    list $differ [expr {[dict size $values] == [dict size $table]}]
+} {{} 1}
+
+# Decks against the netlist
+
+set ota_netlist [file join $root netlist lsf_ota.spice]
+set pair_netlist [file join $root netlist lsf_diffpair_w2p5_l20_f4.spice]
+set mirror_netlist [file join $root netlist lsf_mirror_n_w4_l16_a1_b2.spice]
+set deck_devices {analysis/otadata.sp {M1 M2 M3 M5 M6} analysis/otaoffset.sp {M1 M3 M5}}
+
+# lsf_ota's netlist with some text replaced, written to the scratch folder
+proc netlist_copy {name replacements {source ""}} {
+    global ota_netlist scratch
+    if {$source eq ""} {
+        set source $ota_netlist
+    }
+    set handle [open $source]
+    set text [read $handle]
+    close $handle
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle [string map $replacements $text]
+    close $handle
+    return $path
+}
+
+proc differences_of {netlist {decks ""}} {
+    global root deck_devices pair_netlist mirror_netlist
+    if {$decks eq ""} {
+        set decks $deck_devices
+    }
+    lmap {deck required} $decks {
+        sizing::drawn_differences [file join $root $deck] $netlist $pair_netlist $mirror_netlist $required
+    }
+}
+
+test ota-8.1 {the drawn sizes come from lsf_ota, its pair and its tail mirror} {
+    sizing::drawn_sizes $ota_netlist $pair_netlist $mirror_netlist
+} {M1 {model nfet_01v8_lvt w 2.5 l 20.0 units 4} M2 {model nfet_01v8_lvt w 4.0 l 16.0 units 2} M3 {model pfet_01v8_lvt w 16.0 l 16.0 units 2} M5 {model pfet_01v8_lvt w 100.0 l 6.0 units 1} M6 {model nfet_01v8_lvt w 4.0 l 16.0 units 3}}
+
+test ota-8.2 {both decks' defaults are lsf_ota as drawn} {
+    differences_of $ota_netlist
+} {{} {}}
+
+test ota-8.3 {a netlist with the driver at 100/4 um differs from both decks} {
+    differences_of [file join $bad lsf_ota_driver_100_4.spice]
+} {{{M5 l: 6.0 in the deck, 4.0 drawn}} {{M5 l: 6.0 in the deck, 4.0 drawn}}}
+
+test ota-8.4 {a driver L of 6.0000001 um differs, 6.0 is the same, and units are counted} {
+    set driver "XDRIVEA OUTP X1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6\n"
+    set sink "XSINKA3 OUTP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16\n"
+    set sinkb "XSINKB3 OUTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16\n"
+    list [differences_of [netlist_copy driver_near.spice [list {w=100 l=6} {w=100 l=6.0000001}]] {analysis/otadata.sp {M1 M2 M3 M5 M6}}] \
+        [differences_of [netlist_copy driver_same.spice [list {w=100 l=6} {w=100.0 l = 6.0}]] {analysis/otadata.sp {M1 M2 M3 M5 M6}}] \
+        [differences_of [netlist_copy sinks_two.spice [list $sink {} $sinkb {}]] {analysis/otadata.sp {M1 M2 M3 M5 M6}}]
+} {{{{M5 l: 6.0 in the deck, 6.0000001 drawn}}} {{}} {{{M6 units: 3.0 in the deck, 2 drawn}}}}
+
+test ota-8.5 {a deck whose sinks and tail carry unequal currents a unit differs, and 750n is 0.75u} {
+    set folder [file join $scratch deck_currents]
+    set unequal [deck_copy analysis/otadata.sp [file join $folder unequal] {{ i2=0.75u } { i2=0.7u }}]
+    set same [deck_copy analysis/otadata.sp [file join $folder same] {{ i2=0.75u } { i2=750n }}]
+    list [sizing::drawn_differences $unequal $ota_netlist $pair_netlist $mirror_netlist] \
+        [sizing::drawn_differences $same $ota_netlist $pair_netlist $mirror_netlist]
+} {{{unit current: 0.25 uA a tail unit and 0.233333 uA a sink unit in the deck, which are the same unit drawn}} {}}
+
+test ota-8.6 {a missing, short or uneven netlist fails} {
+    set drivers "XDRIVEB OUTN X1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6\n"
+    set load "XLOADB2 X1B CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16\n"
+    list [error_of {differences_of [file join $scratch lsf_ota_none.spice]}] \
+        [regexp {no_driver_b.spice has no drivers on side B$} [error_of {differences_of [netlist_copy no_driver_b.spice [list $drivers {}]]}]] \
+        [regexp {one_load_b.spice: the loads on side A \(.*units 2\) and on side B \(.*units 1\) differ$} \
+            [error_of {differences_of [netlist_copy one_load_b.spice [list $load {}]]}]] \
+        [regexp {narrow_load.spice line 10: XLOADA2 of the loads on side A is pfet_01v8_lvt 8.0/16.0, unlike pfet_01v8_lvt 16.0/16.0 before it$} \
+            [error_of {differences_of [netlist_copy narrow_load.spice {"XLOADA2 X1A CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16" "XLOADA2 X1A CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8"}]}]] \
+        [regexp {garbled_width.spice line 14: w = '1OO' is not a number$} \
+            [error_of {differences_of [netlist_copy garbled_width.spice {"XDRIVEA OUTP X1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100" "XDRIVEA OUTP X1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1OO"}]}]] \
+        [regexp {driver_m2.spice line 14: XDRIVEA of the drivers on side A has m=2, and only separate units are read$} \
+            [error_of {differences_of [netlist_copy driver_m2.spice {"XDRIVEA OUTP X1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6" "XDRIVEA OUTP X1A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 m=2"}]}]]
+} [list "netlist or deck [file join $scratch lsf_ota_none.spice] is missing" 1 1 1 1 1]
+
+test ota-8.7 {a pair or mirror file without the called cell, or with uneven fingers, fails} {
+    set uneven [netlist_copy uneven_pair.spice {"XB4 DB GB S B sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20\n" ""} $pair_netlist]
+    list [regexp "^XPAIR of .*lsf_ota.spice calls lsf_diffpair_w2p5_l20_f4, and .*lsf_mirror_n_w4_l16_a1_b2.spice has no .subckt lsf_diffpair_w2p5_l20_f4\$" \
+            [error_of {sizing::drawn_sizes $ota_netlist $mirror_netlist $mirror_netlist}]] \
+        [regexp "^XTAIL of .*lsf_ota.spice calls lsf_mirror_n_w4_l16_a1_b2, and .* has no .subckt lsf_mirror_n_w4_l16_a1_b2\$" \
+            [error_of {sizing::drawn_sizes $ota_netlist $pair_netlist $pair_netlist}]] \
+        [regexp {uneven_pair.spice: the input pair on side A \(.*units 4\) and on side B \(.*units 3\) differ$} \
+            [error_of {sizing::drawn_sizes $ota_netlist $uneven $mirror_netlist}]]
+} {1 1 1}
+
+test ota-8.8 {a deck with a garbled or missing default, or a device off its parameters, fails} {
+    set folder [file join $scratch deck_faults]
+    set garbled [deck_copy analysis/otadata.sp [file join $folder garbled] {{ w5=100 } { w5=1oo }}]
+    set missing [deck_copy analysis/otadata.sp [file join $folder missing] {{ n5=1 } { }}]
+    set mult [deck_copy analysis/otadata.sp [file join $folder mult] {{xm5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w5} l={l5} m={n5} mult={n5}} {xm5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w5} l={l5} m={n5}}}]
+    set length [deck_copy analysis/otadata.sp [file join $folder length] {{w={w6} l={l6}} {w={w6} l={l2}}}]
+    set model [deck_copy analysis/otadata.sp [file join $folder model] {{xm3 x g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt} {xm3 x g3 vdd vdd sky130_fd_pr__nfet_01v8_lvt}}]
+    set sink [deck_copy analysis/otadata.sp [file join $folder sink] {{xm6 d6 g6 0 0 } {* xm6 d6 g6 0 0 }}]
+    lmap deck [list $garbled $missing $mult $length $model $sink] {
+        regsub {^.*?(line \d+: |has )} [error_of {sizing::deck_sizes $deck}] {\1}
+    }
+} {{line 8: w5 = '1oo' is not a number} {has no .param n5} {line 52: xm5 has w={w5} but not mult={n5}} {line 77: xm6 has w={w6} but not l={l6}} {line 98: xm3 is nfet_01v8_lvt, and M3 is pfet_01v8_lvt before it} {has no device of M6 with w={w6}}}
 
 cleanupTests

@@ -58,70 +58,23 @@ test pair-1.14 {a value without its name is refused} {
     refused lsf_diffpair {w 5 l 4 f} {error: .*not name and value pairs}
 } {1 1 0}
 
-# Flavour refusals and the standard-threshold pair's limits
+# The pair is lvt only, so a flavour is an unknown parameter
 
-test pair-2.1 {an unknown flavour is refused} {
-    refused lsf_diffpair {flavour hvt w 5 l 4 f 4} {error: .*flavour = 'hvt' is not lvt \(nfet_01v8_lvt\) or svt \(nfet_01v8\)}
+test pair-2.1 {flavour svt is refused} {
+    refused lsf_diffpair {flavour svt w 5 l 4 f 4} {error: lsf_diffpair: unknown parameter 'flavour' \(expected w, l, f\)}
 } {1 1 0}
 
-test pair-2.2 {a flavour in capitals is refused} {
-    refused lsf_diffpair {flavour SVT w 5 l 4 f 4} {error: .*flavour = 'SVT' is not lvt}
+test pair-2.2 {flavour lvt is refused too} {
+    refused lsf_diffpair {w 5 l 4 f 4 flavour lvt} {error: lsf_diffpair: unknown parameter 'flavour' \(expected w, l, f\)}
 } {1 1 0}
 
-test pair-2.3 {an empty flavour is refused} {
-    refused lsf_diffpair {flavour {} w 5 l 4 f 4} {error: .*flavour = '' is not lvt}
+test pair-2.3 {a flavour in capitals is refused} {
+    refused lsf_diffpair {FLAVOUR svt w 5 l 4 f 4} {error: .*unknown parameter 'FLAVOUR'}
 } {1 1 0}
 
 test pair-2.4 {a flavour without its value is refused} {
     refused lsf_diffpair {w 5 l 4 f 4 flavour} {error: .*not name and value pairs}
 } {1 1 0}
-
-test pair-2.5 {svt W = 0.415 um, below the narrowest bin of nfet_01v8, is refused} {
-    refused lsf_diffpair {flavour svt w 0.415 l 4 f 4} {error: .*W = 0\.415 um is below the 0\.42 um narrowest model bin of nfet_01v8\M}
-} {1 1 0}
-
-test pair-2.6 {svt W = 14.59 um, one grid step past the LU.2 reach of the p-tap, is refused} {
-    refused lsf_diffpair {flavour svt w 14.59 l 4 f 4} {error: .*W = 14\.59 um is above the 14\.585 um .*LU\.2}
-} {1 1 0}
-
-test pair-2.7 {svt L = 0.265 um, too short to enclose its gate contact, is refused} {
-    refused lsf_diffpair {flavour svt w 5 l 0.265 f 4} {error: .*L = 0\.265 um is below the 0\.27 um shortest gate around its own poly contact \(licon\.8\)}
-} {1 1 0}
-
-test pair-2.8 {svt L = 20.205 um, above the longest bin of nfet_01v8, is refused} {
-    refused lsf_diffpair {flavour svt w 5 l 20.205 f 4} {error: .*L = 20\.205 um is above the 20\.2 um longest model bin of nfet_01v8\M}
-} {1 1 0}
-
-test pair-2.9 {an odd svt f is refused} {
-    refused lsf_diffpair {flavour svt w 5 l 4 f 3} {error: .*f = 3 is odd}
-} {1 1 0}
-
-test pair-2.10 {svt f = 0 is refused} {
-    refused lsf_diffpair {flavour svt w 5 l 4 f 0} {error: .*f = 0 is below the minimum of 2}
-} {1 1 0}
-
-test pair-2.11 {a garbled svt L is refused} {
-    refused lsf_diffpair {flavour svt w 5 l 4um f 4} {error: .*L = '4um' is not a number}
-} {1 1 0}
-
-test pair-3.1 {the lvt flavour given by name draws the default cell, byte for byte but the timestamp} {
-    set drawn {}
-    foreach {name parameters} {default {w 5 l 4 f 4} named {flavour lvt w 5 l 4 f 4}} {
-        set folder [file join $scratch flavour_$name]
-        file delete -force $folder
-        lassign [magic_cell lsf_diffpair $parameters $folder] status output
-        set files [glob -nocomplain -directory $folder -tails *.mag]
-        set text ""
-        if {[llength $files] == 1} {
-            set handle [open [file join $folder [lindex $files 0]]]
-            set text [regsub -line {^timestamp .*$} [read $handle] ""]
-            close $handle
-        }
-        lappend drawn [list $status $files $text]
-    }
-    lassign $drawn default named
-    list {*}[lrange $default 0 1] [expr {[lindex $default 2] ne "" && [lindex $default 2] eq [lindex $named 2]}]
-} {0 lsf_diffpair_w5_l4_f4.mag 1}
 
 # Mirror refusals
 
@@ -190,8 +143,6 @@ test mirror-1.15 {a missing b is refused} {
 foreach {number generator parameters cell} {
     1 lsf_diffpair {w 0.42 l 0.35 f 2} lsf_diffpair_w0p42_l0p35_f2
     2 lsf_diffpair {w 14.585 l 20.2 f 2} lsf_diffpair_w14p585_l20p2_f2
-    5 lsf_diffpair {flavour svt w 0.42 l 0.27 f 2} lsf_diffpair_svt_w0p42_l0p27_f2
-    6 lsf_diffpair {flavour svt w 14.585 l 20.2 f 2} lsf_diffpair_svt_w14p585_l20p2_f2
     3 lsf_mirror {type n w 0.42 l 0.35 a 1 b 1} lsf_mirror_n_w0p42_l0p35_a1_b1
     4 lsf_mirror {type p w 14.585 l 20.2 a 3 b 2} lsf_mirror_p_w14p585_l20p2_a3_b2
 } {
@@ -260,15 +211,20 @@ test limits-3.2 {the widest p-type mirror keeps its diffusion within 15 um of th
     list [expr {$reach <= 15.0}] [expr {$reach > 14.99}]
 } {1 1}
 
-test limits-3.5 {the widest svt pair keeps its diffusion within 15 um of the p-tap contacts (LU.2)} {
-    set reach [tap_reach [file join $scratch limits_6 lsf_diffpair_svt_w14p585_l20p2_f2.mag] {ndiff nmos} {psubdiffcont}]
-    list [expr {$reach <= 15.0}] [expr {$reach > 14.99}]
-} {1 1}
+foreach cell {lsf_diffpair_w5_l4_f4 lsf_diffpair_w2p5_l20_f4} {
+    test limits-3.5.$cell "$cell keeps its diffusion within 15 um of the p-tap contacts (LU.2)" {
+        expr {[tap_reach [file join $root build mag $cell.mag] {ndiff nmoslvt} {psubdiffcont}] <= 15.0}
+    } 1
 
-test limits-3.6 {the svt pair is drawn without the lvt device or its implant} {
-    set path [file join $scratch limits_6 lsf_diffpair_svt_w14p585_l20p2_f2.mag]
-    list [llength [mag_rects $path nmos]] [llength [mag_rects $path nmoslvt]]
-} {6 0}
+    test limits-3.6.$cell "$cell is drawn with the lvt device only" {
+        set path [file join $root build mag $cell.mag]
+        list [llength [mag_rects $path nmoslvt]] [llength [mag_rects $path nmos]] [llength [mag_rects $path pmos]]
+    } {10 0 0}
+
+    test limits-3.7.$cell "the built $cell passes Magic's full rules" {
+        drc_errors $cell [file join $root build mag]
+    } 0
+}
 
 test limits-3.3 {the reach measure takes the nearest of two contacts and the farthest corner, in either order} {
     set folder [file join $scratch reach_case]
@@ -312,19 +268,39 @@ test built-1.1 {lsf_diffpair_w5_l4_f4 has 4 fingers a device and two shorted dum
     {sky130_fd_pr__nfet_01v8_lvt {DA S} GA B 5 4} 4 \
     {sky130_fd_pr__nfet_01v8_lvt {DB S} GB B 5 4} 4]
 
-test built-1.3 {lsf_diffpair_svt_w5_l4_f4 has 4 nfet_01v8 fingers a device and two shorted dummies, all W = 5, L = 4} {
-    finger_table lsf_diffpair_svt_w5_l4_f4
+test built-1.3 {lsf_diffpair_w2p5_l20_f4, the OTA's pair, has 4 fingers a device and two shorted dummies, all W = 2.5, L = 20} {
+    finger_table lsf_diffpair_w2p5_l20_f4
 } [list \
-    {sky130_fd_pr__nfet_01v8 {B B} B B 5 4} 2 \
-    {sky130_fd_pr__nfet_01v8 {DA S} GA B 5 4} 4 \
-    {sky130_fd_pr__nfet_01v8 {DB S} GB B 5 4} 4]
+    {sky130_fd_pr__nfet_01v8_lvt {B B} B B 2.5 20} 2 \
+    {sky130_fd_pr__nfet_01v8_lvt {DA S} GA B 2.5 20} 4 \
+    {sky130_fd_pr__nfet_01v8_lvt {DB S} GB B 2.5 20} 4]
 
-test built-1.4 {lsf_diffpair_svt_w5_l8_f8, the OTA's pair, has 8 nfet_01v8 fingers a device and two shorted dummies, all W = 5, L = 8} {
-    finger_table lsf_diffpair_svt_w5_l8_f8
-} [list \
-    {sky130_fd_pr__nfet_01v8 {B B} B B 5 8} 2 \
-    {sky130_fd_pr__nfet_01v8 {DA S} GA B 5 8} 8 \
-    {sky130_fd_pr__nfet_01v8 {DB S} GB B 5 8} 8]
+# The netlist's fingers in the same form as the extraction's
+proc netlist_table {cell} {
+    global root
+    set handle [open [file join $root netlist $cell.spice]]
+    set text [read $handle]
+    close $handle
+    set table {}
+    foreach {- drain gate source body model w l} [regexp -all -inline -line \
+            {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+w=(\S+)\s+l=(\S+)\s*$} $text] {
+        dict incr table [list $model [lsort [list $drain $source]] $gate $body $w $l]
+    }
+    if {![dict size $table]} {
+        error "no device in netlist/$cell.spice"
+    }
+    lsort -index 0 -stride 2 $table
+}
+
+foreach cell {lsf_diffpair_w5_l4_f4 lsf_diffpair_w2p5_l20_f4} {
+    test built-1.4.$cell "the netlist of $cell lists the fingers that Magic extracts" {
+        expr {[netlist_table $cell] eq [finger_table $cell]}
+    } 1
+}
+
+test built-1.6 {a netlist without devices is refused by the netlist reader} {
+    catch {netlist_table lsf_guardring_w10_h10}
+} 1
 
 test built-1.5 {lsf_mirror_n_w4_l16_a1_b2, the OTA's bias, has a diode of 1 finger, 2 output fingers and two shorted dummies, all W = 4, L = 16} {
     finger_table lsf_mirror_n_w4_l16_a1_b2
@@ -347,11 +323,20 @@ test built-2.1 {every built cell is in the signed-off list with its netlist} {
     set handle [open [file join $root signoff notch.toml]]
     set configuration [read $handle]
     close $handle
-    lmap cell {lsf_diffpair_w5_l4_f4 lsf_diffpair_svt_w5_l4_f4 lsf_diffpair_svt_w5_l8_f8 lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2 lsf_mirror_n_w4_l16_a1_b2} {
+    lmap cell {lsf_diffpair_w5_l4_f4 lsf_diffpair_w2p5_l20_f4 lsf_mirror_n_w2_l8_a1_b2 lsf_mirror_p_w2_l8_a1_b2 lsf_mirror_n_w4_l16_a1_b2} {
         list [expr {[string first "\"$cell\"" $configuration] >= 0}] \
             [file exists [file join $root netlist $cell.spice]]
     }
-} {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
+} {{1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test built-2.2 {no standard-threshold pair is left in the netlists, the built cells or the signed-off list} {
+    set handle [open [file join $root signoff notch.toml]]
+    set configuration [read $handle]
+    close $handle
+    list [glob -nocomplain -directory [file join $root netlist] -tails *svt*] \
+        [glob -nocomplain -directory [file join $root build mag] -tails *svt*] \
+        [regexp {lsf_diffpair_svt} $configuration]
+} {{} {} 0}
 
 # Finger order and row checks, straight through the shared code
 source [file join $root layout lsf_common.tcl]
@@ -462,35 +447,40 @@ test row-1.3 {the length limit is the greater of the bin and the lvt gate rule, 
     {lsf_test: L = 0.345 um is below the 0.35 um shortest lvt gate (poly.1b)} \
     {no error}]
 
-test row-1.6 {the svt length limit is the greatest of the bin, poly.1a and the gate contact, whichever leads} {
+test row-1.6 {the length limit is the greatest of the bin, poly.1b and the gate contact, whichever leads} {
     set kept_bins $lsf::model_bins
-    set kept_rule $lsf::poly_length_min
+    set kept_rule $lsf::lvt_length_min
     set messages {}
-    foreach {l_min rule} {0.3 0.15 0.1 0.32 0.1 0.15} {
-        dict set lsf::model_bins nfet_01v8 l_min $l_min
-        set lsf::poly_length_min $rule
+    foreach {l_min rule} {0.5 0.35 0.1 0.4 0.1 0.15} {
+        dict set lsf::model_bins nfet_01v8_lvt l_min $l_min
+        set lsf::lvt_length_min $rule
         set least [expr {max($l_min, $rule, 0.27)}]
-        lappend messages [error_of [list lsf::check_row_size lsf_test n 1 [expr {$least - 0.005}] svt]] \
-            [error_of [list lsf::check_row_size lsf_test n 1 $least svt]]
+        lappend messages [error_of [list lsf::check_row_size lsf_test n 1 [expr {$least - 0.005}]]] \
+            [error_of [list lsf::check_row_size lsf_test n 1 $least]]
     }
     set lsf::model_bins $kept_bins
-    set lsf::poly_length_min $kept_rule
+    set lsf::lvt_length_min $kept_rule
     set messages
 } [list \
-    {lsf_test: L = 0.295 um is below the 0.3 um shortest model bin of nfet_01v8} {no error} \
-    {lsf_test: L = 0.315 um is below the 0.32 um shortest gate (poly.1a)} {no error} \
+    {lsf_test: L = 0.495 um is below the 0.5 um shortest model bin of nfet_01v8_lvt} {no error} \
+    {lsf_test: L = 0.395 um is below the 0.4 um shortest lvt gate (poly.1b)} {no error} \
     {lsf_test: L = 0.265 um is below the 0.27 um shortest gate around its own poly contact (licon.8)} {no error}]
 
-test row-1.7 {a flavour that the type does not have is refused} {
-    list [error_of {lsf::row_kind n hvt}] [error_of {lsf::row_kind p svt}] [error_of {lsf::row_kind x lvt}]
-} {{flavour = 'hvt' is not lvt or svt for type n} {flavour = 'svt' is not lvt for type p} {type = 'x' is not n or p}}
+test row-1.7 {an unknown type is refused, and a row takes no flavour} {
+    list [error_of {lsf::row_kind x}] [regexp {wrong # args} [error_of {lsf::row_kind n svt}]] \
+        [regexp {wrong # args} [error_of {lsf::check_row_size lsf_test n 5 4 svt}]]
+} {{type = 'x' is not n or p} 1 1}
 
-test row-1.8 {the svt row draws nfet_01v8 and the lvt row nfet_01v8_lvt} {
-    lmap flavour {svt lvt} {
-        set kind [lsf::row_kind n $flavour]
+test row-1.8 {the n row draws nfet_01v8_lvt and the p row pfet_01v8_lvt} {
+    lmap type {n p} {
+        set kind [lsf::row_kind $type]
         list [dict get $kind model] [dict get $kind fet] [dict get $kind diff] [dict get $kind tap]
     }
-} {{nfet_01v8 nfet ndiff psd} {nfet_01v8_lvt nfetlvt ndiff psd}}
+} {{nfet_01v8_lvt nfetlvt ndiff psd} {pfet_01v8_lvt pfetlvt pdiff nsd}}
+
+test row-1.9 {no standard-threshold device is left in the bins} {
+    lsort [dict keys $lsf::model_bins]
+} {nfet_01v8_lvt pfet_01v8_lvt}
 
 test row-1.4 {the finger row refuses diffusion nets that do not fit its gates} {
     error_of {lsf::finger_row n 1 1 {S DA} {GA GB} {S DA} {GA GB}}
@@ -530,7 +520,7 @@ proc kit_bins {model {path ""}} {
     return $bins
 }
 
-foreach model {nfet_01v8 nfet_01v8_lvt pfet_01v8_lvt} {
+foreach model {nfet_01v8_lvt pfet_01v8_lvt} {
     test bins-1.$model "the limits of $model are the least and greatest over the kit's bins" {
         set kit [kit_bins $model]
         set ours [dict get $lsf::model_bins $model]
@@ -556,5 +546,25 @@ test bins-2.3 {a subcircuit without its end line is refused} {
 test bins-2.4 {a subcircuit without a bin key is refused} {
     list [catch {kit_bins nokit_fet [file join $root tests cases bins no_wmax.spice]} message] $message
 } {1 {no wmax in sky130_fd_pr__nokit_fet}}
+
+# Sizes of the library's pairs
+
+test bins-3.1 {the pair cells' W and L lie within the kit's bins of nfet_01v8_lvt and the lvt gate rule} {
+    set kit [kit_bins nfet_01v8_lvt]
+    lmap cell {lsf_diffpair_w5_l4_f4 lsf_diffpair_w2p5_l20_f4} {
+        set sizes [lsort -unique [lmap key [dict keys [netlist_table $cell]] {lrange $key 4 5}]]
+        lmap size $sizes {
+            lassign $size w l
+            expr {$w >= [lindex [dict get $kit wmin] 0] && $w <= [lindex [dict get $kit wmax] 1]
+                && $w <= [lsf::row_width_max n]
+                && $l >= [lindex [dict get $kit lmin] 0] && $l <= [lindex [dict get $kit lmax] 1]
+                && $l >= $lsf::lvt_length_min}
+        }
+    }
+} {1 1}
+
+test bins-3.2 {the pair cells pass the generator's own size check} {
+    list [error_of {lsf::check_row_size lsf_test n 5 4}] [error_of {lsf::check_row_size lsf_test n 5 16}]
+} {{no error} {no error}}
 
 cleanupTests

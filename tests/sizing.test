@@ -175,6 +175,61 @@ test sizing-3.8 {no capacitor when the phase spans a lead and a lag of the same 
     dict get [sizing::choose_compensation $figures 0.69 20.0] kind
 } none
 
+test sizing-3.11 {a capacitor that raises the least depth by more than 1 dB is picked within the allotment} {
+    set figures {a {phase_a -0.003 phase_12 0.0} b {phase_a -0.001 phase_12 0.0}}
+    set pick [sizing::choose_compensation $figures 0.69 20.0]
+    set committed [dict get [sizing::analyse $data {}] compensation]
+    list [dict get $pick kind] [dict get $pick c_ff] \
+        [regexp {is at most 0.172 degrees \(a\), within the 0.2 degree allotment, and with it the least depth over the corners rises from 48.8 to 58.3 dB} \
+            [dict get $pick reason]] \
+        [dict get $committed kind] [expr {[dict get $committed with] - [dict get $committed without] > 1.0}] \
+        [regexp {within the 0.2 degree allotment} [dict get $committed reason]]
+} {direct 40.0 1 direct 1 1}
+
+# A lag of 3 mrad and a lead of 2.34 mrad leave 1.01 dB to gain at the best
+# capacitor, and a lead of 2.355 mrad 0.98 dB
+test sizing-3.12 {a best gain of 1.01 dB picks the capacitor and one of 0.98 dB picks none} {
+    set over [sizing::choose_compensation {a {phase_a -0.003 phase_12 0.0} b {phase_a 0.00234 phase_12 0.0}} 0.69 20.0]
+    set under [sizing::choose_compensation {a {phase_a -0.003 phase_12 0.0} b {phase_a 0.002355 phase_12 0.0}} 0.69 20.0]
+    list [dict get $over kind] [dict get $over c_ff] [format %.2f [expr {[dict get $over with] - [dict get $over without]}]] \
+        [dict get $under kind] [dict get $under c_ff] [expr {[dict get $under with] == [dict get $under without]}] \
+        [regexp {6.5 fF from the same input phase, would raise the least depth only from 48.8 to 49.7 dB \(0.98 dB\), less than the 1 dB} \
+            [dict get $under reason]]
+} {direct 6.6 1.01 none 0.0 1 1}
+
+test sizing-3.13 {the pick is the same in both orders and the worst corner follows the data} {
+    set figures {a {phase_a -0.003 phase_12 0.0} b {phase_a -0.001 phase_12 0.0}}
+    set forward [sizing::choose_compensation $figures 0.69 20.0]
+    set backward [sizing::choose_compensation [dict create b [dict get $figures b] a [dict get $figures a]] 0.69 20.0]
+    set traded [sizing::choose_compensation {a {phase_a -0.001 phase_12 0.0} b {phase_a -0.003 phase_12 0.0}} 0.69 20.0]
+    list [expr {$forward eq $backward}] [dict get $traded kind] [dict get $traded c_ff] \
+        [regexp {0.172 degrees \(b\)} [dict get $traded reason]]
+} {1 direct 40.0 1}
+
+test sizing-3.14 {a best capacitor that rounds to 0 fF picks none and says so} {
+    set pick [sizing::choose_compensation {a {phase_a 0.005 phase_12 0.0} b {phase_a -0.005 phase_12 0.0}} 0.69 20.0]
+    list [dict get $pick kind] [dict get $pick c_ff] [dict get $pick ratio] \
+        [regexp {reaches 0.286 degrees at a, past the 0.2 degree allotment, and the least depth is 44.3 dB without and with the best capacitor, which rounds to 0 fF} \
+            [dict get $pick reason]]
+} {none 0.0 0.0 1}
+
+test sizing-3.15 {a worst phase error of 0.199 degrees is within the allotment and 0.201 degrees past it, and both pick a capacitor} {
+    set rows {}
+    foreach worst {-0.199 -0.201} {
+        set figures [list a [list phase_a [sizing::radians $worst] phase_12 0.0] b [list phase_a [sizing::radians -0.05] phase_12 0.0]]
+        set pick [sizing::choose_compensation $figures 0.69 20.0]
+        lappend rows [dict get $pick kind] [regexp {(within|past) the 0.2 degree allotment} [dict get $pick reason] -> side] $side
+    }
+    set rows
+} {direct 1 within direct 1 past}
+
+test sizing-3.16 {missing or garbled phase figures fail the compensation} {
+    list [error_of {sizing::choose_compensation {a {phase_a -0.003 phase_12 0.0} b {phase_12 0.0}} 0.69 20.0}] \
+        [error_of {sizing::choose_compensation {a {phase_a -0.003} b {phase_a -0.001 phase_12 0.0}} 0.69 20.0}] \
+        [error_of {sizing::choose_compensation {a {phase_a -0.003 phase_12 0.0} b {phase_a 1e-3x phase_12 0.0}} 0.69 20.0}] \
+        [error_of {sizing::choose_compensation {} 0.69 20.0}]
+} {{b has no phase_a figure for the compensation} {a has no phase_12 figure for the compensation} {b has no phase_a figure for the compensation ('1e-3x')} {no corners to choose a compensation capacitor for}}
+
 # Device data files
 
 test sizing-4.1 {a missing device data file fails} {

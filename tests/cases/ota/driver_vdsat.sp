@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 vgate gate 0 {vdd - 0.4}
 vdrain drain 0 {vcm}
-xdrive drain gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4
+xdrive drain gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=6
 .control
 dc vgate 0.3 1.2 0.0005
 let current = abs(i(vdrain))

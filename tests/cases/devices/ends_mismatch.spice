@@ -1,0 +1,4 @@
+* A subcircuit closed under another name
+.subckt lsf_case_opened D G S B
+XA1 D G S B sky130_fd_pr__nfet_01v8_lvt w=5 l=4
+.ends lsf_case_closed

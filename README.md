@@ -26,11 +26,11 @@ On a fresh machine, from the top of the repository:
 
 `make layout`, `make check-layout` (guard rings and dummy rings), `make bench-quad`, `make sizing` (the hand analysis, which rewrites `doc/sizing.md` and `layout/sizes.tcl`), `make tests` and `make signoff` run the parts alone. `make clean` removes `build/`.
 
-The hand analysis is `analysis/sizing.tcl` with its parts beside it: `devicedata.tcl` reads and checks the device data, `models.tcl` holds the conductance, capacitance, phase and noise models, `linearity.tcl` the quads' shift under signal and the swing needs, `ota.tcl` the OTA candidate's headroom and offset and the OTA bench's tables, `compensation.tcl` the compensation pick and `document.tcl` the text of `doc/sizing.md`.
+The hand analysis is `analysis/sizing.tcl` with its parts beside it: `devicedata.tcl` reads and checks the device data, `models.tcl` holds the conductance, capacitance, phase and noise models, `linearity.tcl` the quads' shift under signal and the swing needs, `ota.tcl` the headroom and offset of `lsf_ota`'s devices and the OTA bench's tables, `compensation.tcl` the compensation pick and `document.tcl` the text of `doc/sizing.md`.
 
 `bench/biquad_study.sp` is a study deck, never signed off: the biquad at the design point with the real quads and array and ideal amplifiers, tuned by the 90 degree lock, which prints the notch depth by AC, by a small-pilot transient and with a 200 mVpp 10 Hz signal present (residue at 80, 100 and 120 Hz), and both amplifiers' offset gains. `bench/biquad_study_plan.sp` is the same on the plan's elements, for comparison. Each run takes about a minute: `tclsh bench/run.tcl bench/biquad_study.sp build/study/ss_0 -process ss -temp 0 -res high -cap high`.
 
-`make otadata` simulates the OTA candidate's devices, a half circuit of its first stage and 100 mismatch samples of its input pair at thirteen corners (`build/analysis/otadata_CORNER.txt`), and `tclsh analysis/ota.tcl` turns these tables into the candidate's headroom and offset. The candidate's sizes and currents are parameters of the decks, set with `make otadata OTAPARAMS="vcm=0.9 i1=0.2u i2=0.8u"`. A changed `OTAPARAMS` does not rebuild existing tables, so remove them first.
+`make otadata` simulates `lsf_ota`'s devices, a half circuit of its first stage and 100 mismatch samples of its input pair at thirteen corners (`build/analysis/otadata_CORNER.txt`), and `tclsh analysis/ota.tcl` turns these tables into their headroom and offset. The decks' defaults are `lsf_ota`'s sizes and currents, and a study of other sizes sets them with `make otadata OTAPARAMS="vcm=0.9 w5=120 l5=6"`. A changed `OTAPARAMS` does not rebuild existing tables, so remove them first.
 
 `make otabench` runs `bench/ota.sp`, the biquad at the design point with `lsf_ota` as integrator A, at the nine corners of the hand analysis (`build/analysis/otabench_CORNER.txt`). `make sizing` takes each corner's loaded A0 and loop crossover from these tables in place of the global figures of the options `-a0`, `-fu_hz` and `-beta`.
 
@@ -41,11 +41,11 @@ The hand analysis is `analysis/sizing.tcl` with its parts beside it: `devicedata
 | `lsf_mosres_wW_lL_nN` | N `pfet_01v8_lvt` segments of W by L um in series on one diffusion strip, in its own n-well | `A B G W` |
 | `lsf_capmim_cA_B_C_sS` | capacitor pairs of A, B and C `cap_mim_m3_1` units of S um a capacitor, common centroid, in a ring of dummy units | `<CAP>_BOT <CAP>_TOP` for each capacitor, `VSS` |
 | `lsf_quad_wW_lL_nN` | four equal `lsf_mosres` in a common-centroid stack, inside a p-tap ring on VSS and an n-well ring on VDD | `INP INN OUTP OUTN GD GC W VDD VSS` |
-| `lsf_diffpair_wW_lL_fF`, `lsf_diffpair_svt_wW_lL_fF` | two `nfet_01v8_lvt` devices, or standard-threshold `nfet_01v8` in the `svt` cell, of F fingers of W by L um in one A B B A row, a dummy at each end, on a p-tap strip. The OTA uses the `svt` pair, whose larger VGS lowers the common source and gives the pair more drain-source voltage and the OTA more gain | `DA DB GA GB S B` |
+| `lsf_diffpair_wW_lL_fF` | two `nfet_01v8_lvt` devices of F fingers of W by L um in one A B B A row, a dummy at each end, on a p-tap strip | `DA DB GA GB S B` |
 | `lsf_mirror_T_wW_lL_aA_bB` | a diode of A fingers and an output of B fingers, `nfet_01v8_lvt` (T = `n`) or `pfet_01v8_lvt` (T = `p`), in one row with a dummy at each end, on its tap strip | `DREF DOUT S B` |
-| `lsf_ota` | fully balanced two-stage Miller OTA with common-mode feedback and start-up, from the pair `lsf_diffpair_svt_w5_l8_f8`, the bias mirror `lsf_mirror_n_w4_l16_a1_b2` and kit devices; schematic only so far (`netlist/lsf_ota.spice`) | `INP INN OUTP OUTN VCM IBIAS VDD VSS` |
+| `lsf_ota` | fully balanced two-stage Miller OTA with common-mode feedback and start-up, from the pair `lsf_diffpair_w2p5_l20_f4`, the bias mirror `lsf_mirror_n_w4_l16_a1_b2` and kit devices; schematic only so far (`netlist/lsf_ota.spice`) | `INP INN OUTP OUTN VCM IBIAS VDD VSS` |
 
-The library builds the quads of 13, 9, 6 and 1 segments of W = 0.42 um, L = 20 um, the six-capacitor array `lsf_capmim_c26_12_12_s28p7` of 28.7 um units, 26 a capacitor for C1 and 12 for C2 and Cf, the input pairs `lsf_diffpair_w5_l4_f4`, `lsf_diffpair_svt_w5_l4_f4` and `lsf_diffpair_svt_w5_l8_f8` (the OTA's) and the 1:2 mirrors `lsf_mirror_n_w2_l8_a1_b2`, `lsf_mirror_p_w2_l8_a1_b2` and `lsf_mirror_n_w4_l16_a1_b2` (the OTA's bias). A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. `make layout` takes the quads' segment counts from `layout/sizes.tcl`, which the hand analysis writes, and `tests/sizes.test` checks that every chosen quad has its netlist and is signed off. One generator run draws a cell of any size:
+The library builds the quads of 13, 9, 6 and 1 segments of W = 0.42 um, L = 20 um, the six-capacitor array `lsf_capmim_c26_12_12_s28p7` of 28.7 um units, 26 a capacitor for C1 and 12 for C2 and Cf, the input pairs `lsf_diffpair_w5_l4_f4` and `lsf_diffpair_w2p5_l20_f4` (the OTA's) and the 1:2 mirrors `lsf_mirror_n_w2_l8_a1_b2`, `lsf_mirror_p_w2_l8_a1_b2` and `lsf_mirror_n_w4_l16_a1_b2` (the OTA's bias). A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad. `make layout` takes the quads' segment counts from `layout/sizes.tcl`, which the hand analysis writes, and `tests/sizes.test` checks that every chosen quad has its netlist and is signed off. One generator run draws a cell of any size:
 
     LSF_GENERATOR=lsf_quad LSF_PARAMS="w 0.42 l 20 n 13" LSF_OUTDIR=build/mag \
         magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/make_cell.tcl

@@ -67,17 +67,17 @@ Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otaben
 
 The phase error at integrator A is phi = k sum(gA + gB) / (A0 G) - w0 / (beta wu) + residual, with both quads `Gin` and `G21` loading the virtual ground, A0 and the loop's crossover beta wu of `lsf_ota` at each corner (The OTA's loaded gain and crossover). The self-admittance works against w0 C1 = G / k, so the scaling cuts the gain lead by k. 1 / A0 is the real part of 1 / A at 100 Hz, which makes A0 the DC gain for a one-pole OTA. The channel capacitance on the virtual ground alone would make beta 0.938 at tt, 27 C. Only `Gin`'s residual counts at integrator A, because `G21` carries the output, which is zero at the notch. `G12`'s residual phi12 = -w0 (Cp,direct - Cp,cross) / (6 G12) of its own 6 segments moves the zero off the axis, so the depth at the lock is 1 / sqrt(phi^2 + Qp^2 (phi + phi12)^2), which is 1 / (phi sqrt(1 + Qp^2)) when `G12` is exact. A lead counts as positive. The allotment is 0.2 degrees and the limit 40 dB.
 
-| corner | (gA + gB) / G | gain lead (deg) | bandwidth lag (deg) | residual (deg) | G12 residual (deg) | phi (deg) | depth (dB) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 4.84 | 0.0343 | 0.0173 | -0.0379 | -0.0081 | -0.0210 | 65.9 |
-| tt_0 | 4.73 | 0.0323 | 0.0149 | -0.0460 | -0.0098 | -0.0286 | 63.3 |
-| tt_70 | 4.98 | 0.0396 | 0.0209 | -0.0302 | -0.0064 | -0.0116 | 70.6 |
-| ss_0 | 2.58 | 0.0153 | 0.0101 | -0.1385 | -0.0295 | -0.1333 | 50.3 |
-| ss_70 | 3.04 | 0.0197 | 0.0193 | -0.0845 | -0.0180 | -0.0842 | 54.3 |
-| ff_0 | 7.43 | 0.0589 | 0.0163 | -0.0154 | -0.0033 | 0.0273 | 65.1 |
-| ff_70 | 7.37 | 0.0842 | 0.0210 | -0.0125 | -0.0027 | 0.0507 | 59.5 |
-| sf_0 | 2.82 | 0.0181 | 0.0135 | -0.1503 | -0.0320 | -0.1457 | 49.6 |
-| fs_0 | 6.16 | 0.0497 | 0.0159 | -0.0122 | -0.0026 | 0.0216 | 67.1 |
+| corner | (gA + gB) / G | gain lead (deg) | bandwidth lag (deg) | residual (deg) | G12 residual (deg) | phi without Cc (deg) | depth without Cc (dB) | phi with Cc (deg) | depth with Cc (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_27 | 4.84 | 0.0450 | 0.0189 | -0.0379 | -0.0081 | -0.0118 | 70.0 | 0.0323 | 63.9 |
+| tt_0 | 4.73 | 0.0435 | 0.0163 | -0.0460 | -0.0098 | -0.0188 | 66.4 | 0.0253 | 66.4 |
+| tt_70 | 4.98 | 0.0488 | 0.0224 | -0.0302 | -0.0064 | -0.0038 | 77.1 | 0.0403 | 61.8 |
+| ss_0 | 2.58 | 0.0202 | 0.0087 | -0.1385 | -0.0295 | -0.1270 | 50.7 | -0.0828 | 54.1 |
+| ss_70 | 3.04 | 0.0242 | 0.0185 | -0.0845 | -0.0180 | -0.0788 | 54.9 | -0.0347 | 61.1 |
+| ff_0 | 7.43 | 0.0806 | 0.0189 | -0.0154 | -0.0033 | 0.0463 | 60.4 | 0.0904 | 54.4 |
+| ff_70 | 7.37 | 0.0975 | 0.0234 | -0.0125 | -0.0027 | 0.0615 | 57.8 | 0.1057 | 53.1 |
+| sf_0 | 2.82 | 0.0274 | 0.0146 | -0.1503 | -0.0320 | -0.1375 | 50.0 | -0.0934 | 53.1 |
+| fs_0 | 6.16 | 0.0661 | 0.0177 | -0.0122 | -0.0026 | 0.0362 | 62.5 | 0.0803 | 55.5 |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis`.
 
@@ -85,7 +85,7 @@ Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otaben
 
 A compensation capacitor Cc must sit in parallel with the devices whose term it trims, from the input phase that they carry. Beside `Gin`'s direct pair, from each input phase to the same-side virtual ground of integrator A, it adds s Cc to the differential current and leads by Cc / C. Beside the cross pair, from the opposite input phase, it subtracts s Cc and lags by as much. The distributed residual of a quad is a lag, because the direct pair holds more channel charge than the cross pair, so only the same-phase capacitor can cancel it. From the opposite phase the capacitor adds the same lag again. This corrects the plan, which draws the compensation as a cross-coupled capacitor from the opposite input phase, as in the paper's Fig. 1. That wiring holds only where the resistor it compensates is itself cross-wired. The study bench `bench/integrator.sp` wires its capacitor in parallel with the direct pair.
 
-No compensation capacitor is used, because without it the phase error at integrator A is at most 0.146 degrees (sf_0), within the 0.2 degree allotment, and the least depth is 49.6 dB. The best capacitor, 18.7 fF from the same input phase, would raise the least depth to 53.2 dB.
+Cc is sized for the largest least depth over the corners. It is used even where every corner meets the phase allotment without it, because it still deepens the shallowest corner and gives the compensation bench a second netlist to compare. No capacitor is used when the best one rounds to 0 fF or raises the least depth by less than 1 dB. A pair of 15.4 fF is used beside `Gin`'s direct pair, from the same input phase, because without it the phase error at integrator A is at most 0.137 degrees (sf_0), within the 0.2 degree allotment, and with it the least depth over the corners rises from 50.0 to 53.1 dB, the most that one capacitor gives. Drawn from the same MIM as C, it turns integrator A by Cc / C = 0.044 degrees toward a lead at every corner. It deepens the notch at ss_0, ss_70 and sf_0 and costs depth at tt_27, tt_0, tt_70, ff_0, ff_70 and fs_0. The value is where sf_0, which a larger capacitor would deepen, and ff_70, which it would make shallower, reach about the same depth (53.1 and 53.1 dB).
 
 ## OTA
 
@@ -95,17 +95,17 @@ The budget above uses the loaded gain and crossover of `lsf_ota` at each corner 
 
 `bench/ota.sp` runs the biquad at the design point with `lsf_ota` as integrator A, and `make otabench` runs it at every corner of this analysis. It gives A0 as 1 / Re(1 / A) at 100 Hz with the OTA loaded by its quads and capacitors, and the crossover fc of the differential loop, which already holds the feedback factor. The phase budget takes both from these tables at each corner, so the gain lead is 2 k (gA + gB) / (G A0) and the bandwidth lag w0 / (2 pi fc) = f0 / fc. The last two columns give the least A0 that keeps the gain lead alone within the 0.2 degree allotment, 2 k (gA + gB) / G over the allotment in radians, and the bench's A0 above it.
 
-| corner | A0 from bench/ota.sp (dB) | crossover from bench/ota.sp (kHz) | (gA + gB) / G | gain lead (deg) | bandwidth lag (deg) | phi (deg) | least A0 for the lead (dB) | A0 over the least (dB) |
+| corner | A0 from bench/ota.sp (dB) | crossover from bench/ota.sp (kHz) | (gA + gB) / G | gain lead (deg) | bandwidth lag (deg) | phi without Cc (deg) | least A0 for the lead (dB) | A0 over the least (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 77.5 | 330.4 | 4.84 | 0.0343 | 0.0173 | -0.0210 | 62.1 | 15.3 |
-| tt_0 | 77.8 | 385.6 | 4.73 | 0.0323 | 0.0149 | -0.0286 | 61.9 | 15.8 |
-| tt_70 | 76.5 | 273.5 | 4.98 | 0.0396 | 0.0209 | -0.0116 | 62.4 | 14.1 |
-| ss_0 | 79.0 | 567.7 | 2.58 | 0.0153 | 0.0101 | -0.1333 | 56.7 | 22.3 |
-| ss_70 | 78.2 | 296.2 | 3.04 | 0.0197 | 0.0193 | -0.0842 | 58.1 | 20.1 |
-| ff_0 | 76.5 | 352.5 | 7.43 | 0.0589 | 0.0163 | 0.0273 | 65.9 | 10.6 |
-| ff_70 | 73.3 | 273.5 | 7.37 | 0.0842 | 0.0210 | 0.0507 | 65.8 | 7.5 |
-| sf_0 | 78.3 | 423.9 | 2.82 | 0.0181 | 0.0135 | -0.1457 | 57.5 | 20.9 |
-| fs_0 | 76.3 | 360.9 | 6.16 | 0.0497 | 0.0159 | 0.0216 | 64.2 | 12.1 |
+| tt_27 | 75.1 | 303.9 | 4.84 | 0.0450 | 0.0189 | -0.0118 | 62.1 | 13.0 |
+| tt_0 | 75.2 | 352.2 | 4.73 | 0.0435 | 0.0163 | -0.0188 | 61.9 | 13.3 |
+| tt_70 | 74.6 | 255.3 | 4.98 | 0.0488 | 0.0224 | -0.0038 | 62.4 | 12.2 |
+| ss_0 | 76.6 | 658.1 | 2.58 | 0.0202 | 0.0087 | -0.1270 | 56.7 | 19.9 |
+| ss_70 | 76.5 | 309.6 | 3.04 | 0.0242 | 0.0185 | -0.0788 | 58.1 | 18.3 |
+| ff_0 | 73.8 | 302.8 | 7.43 | 0.0806 | 0.0189 | 0.0463 | 65.9 | 7.9 |
+| ff_70 | 72.0 | 244.6 | 7.37 | 0.0975 | 0.0234 | 0.0615 | 65.8 | 6.2 |
+| sf_0 | 74.7 | 392.7 | 2.82 | 0.0274 | 0.0146 | -0.1375 | 57.5 | 17.3 |
+| fs_0 | 73.9 | 323.0 | 6.16 | 0.0661 | 0.0177 | 0.0362 | 64.2 | 9.6 |
 
 A row on the bench's A0 taken from the least A0 column holds the gain lead alone within the allotment. It leaves nothing for the bandwidth lag and the distributed residual, which the phase error row still counts.
 
@@ -119,77 +119,87 @@ Each quad's peak swing a side is held against its cross pair's overdrive at the 
 
 | corner | VC at lock (V) | cross overdrive (V) | signal swing over overdrive | with interference | Gin shift (%) | G12 shift (%) | notch shift (%) | depth with signal (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 0.1267 | 0.351 | 0.14 | 0.28 | 0.005 | 0.032 | 0.019 | 62.9 |
-| tt_0 | 0.1159 | 0.307 | 0.16 | 0.33 | -0.021 | 0.022 | 0.000 | 63.3 |
-| tt_70 | 0.1438 | 0.421 | 0.12 | 0.24 | 0.027 | 0.039 | 0.033 | 63.2 |
-| ss_0 | 0.1569 | 0.160 | 0.31 | 0.63 | -0.492 | -0.176 | -0.334 | 50.4 |
-| ss_70 | 0.1873 | 0.264 | 0.19 | 0.38 | -0.134 | -0.036 | -0.085 | 57.9 |
-| ff_0 | 0.0899 | 0.439 | 0.11 | 0.23 | 0.080 | 0.075 | 0.077 | 63.6 |
-| ff_70 | 0.1132 | 0.563 | 0.09 | 0.18 | 0.073 | 0.068 | 0.070 | 64.6 |
-| sf_0 | 0.1234 | 0.132 | 0.38 | 0.76 | -0.888 | -0.339 | -0.614 | 44.0 |
-| fs_0 | 0.1171 | 0.480 | 0.10 | 0.21 | 0.112 | 0.094 | 0.103 | 59.4 |
+| tt_27 | 0.1267 | 0.351 | 0.14 | 0.28 | 0.005 | 0.032 | 0.019 | 67.5 |
+| tt_0 | 0.1159 | 0.307 | 0.16 | 0.33 | -0.021 | 0.022 | 0.000 | 66.4 |
+| tt_70 | 0.1438 | 0.421 | 0.12 | 0.24 | 0.027 | 0.039 | 0.033 | 66.4 |
+| ss_0 | 0.1569 | 0.160 | 0.31 | 0.63 | -0.492 | -0.176 | -0.334 | 49.2 |
+| ss_70 | 0.1873 | 0.264 | 0.19 | 0.38 | -0.134 | -0.036 | -0.085 | 61.4 |
+| ff_0 | 0.0899 | 0.439 | 0.11 | 0.23 | 0.080 | 0.075 | 0.077 | 58.7 |
+| ff_70 | 0.1132 | 0.563 | 0.09 | 0.18 | 0.073 | 0.068 | 0.070 | 56.4 |
+| sf_0 | 0.1234 | 0.132 | 0.38 | 0.76 | -0.888 | -0.339 | -0.614 | 43.1 |
+| fs_0 | 0.1171 | 0.480 | 0.10 | 0.21 | 0.112 | 0.094 | 0.103 | 60.5 |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis`.
 
 ## Swing of integrator A
 
-Integrator A's swing a side adds GQ / G12 of the output's signal, k of the input's interference at the notch, and the 3 sigma input offsets of both OTAs. At DC the self-admittance on each virtual ground works against the feedback, so OTA A's offset reaches integrator A's output with a gain of 2 (GQ / G12) (gA + gB) / G and OTA B's with (1 + GQ / G12) (gA + gB) / G, taken in quadrature. The filter's output carries 2 (gA + gB) / G of OTA A's offset and none of OTA B's. The input offset sigma of each OTA is the candidate's own at the corner (OTA headroom and offset below).
+Integrator A's swing a side adds GQ / G12 of the output's signal, k of the input's interference at the notch, and the 3 sigma input offsets of both OTAs. At DC the self-admittance on each virtual ground works against the feedback, so OTA A's offset reaches integrator A's output with a gain of 2 (GQ / G12) (gA + gB) / G and OTA B's with (1 + GQ / G12) (gA + gB) / G, taken in quadrature. The filter's output carries 2 (gA + gB) / G of OTA A's offset and none of OTA B's. The input offset sigma of each OTA is the Pelgrom estimate of `lsf_ota` at the corner, which the mismatch samples there check (OTA headroom and offset below).
 
 | corner | (gA + gB) / G | OTA A offset gain | OTA B offset gain | signal share (mV) | interference (mV) | offsets (mV) | integrator A need (mV) | output need (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 4.84 | 6.5 | 8.1 | 33.3 | 23.1 | 30.7 | 87.1 | 78.8 |
-| tt_0 | 4.73 | 6.3 | 7.9 | 33.3 | 23.1 | 30.0 | 86.5 | 78.1 |
-| tt_70 | 4.98 | 6.6 | 8.3 | 33.3 | 23.1 | 31.6 | 88.0 | 79.6 |
-| ss_0 | 2.58 | 3.4 | 4.3 | 33.3 | 23.1 | 16.5 | 73.0 | 65.5 |
-| ss_70 | 3.04 | 4.1 | 5.1 | 33.3 | 23.1 | 19.5 | 75.9 | 68.3 |
-| ff_0 | 7.43 | 9.9 | 12.4 | 33.3 | 23.1 | 46.8 | 103.2 | 93.8 |
-| ff_70 | 7.37 | 9.8 | 12.3 | 33.3 | 23.1 | 46.4 | 102.8 | 93.4 |
-| sf_0 | 2.82 | 3.8 | 4.7 | 33.3 | 23.1 | 18.2 | 74.6 | 67.0 |
-| fs_0 | 6.16 | 8.2 | 10.3 | 33.3 | 23.1 | 38.5 | 94.9 | 86.1 |
+| tt_27 | 4.84 | 6.5 | 8.1 | 33.3 | 23.1 | 23.4 | 79.8 | 71.9 |
+| tt_0 | 4.73 | 6.3 | 7.9 | 33.3 | 23.1 | 22.9 | 79.3 | 71.5 |
+| tt_70 | 4.98 | 6.6 | 8.3 | 33.3 | 23.1 | 24.1 | 80.5 | 72.6 |
+| ss_0 | 2.58 | 3.4 | 4.3 | 33.3 | 23.1 | 12.7 | 69.1 | 61.9 |
+| ss_70 | 3.04 | 4.1 | 5.1 | 33.3 | 23.1 | 14.9 | 71.3 | 64.0 |
+| ff_0 | 7.43 | 9.9 | 12.4 | 33.3 | 23.1 | 35.5 | 91.9 | 83.3 |
+| ff_70 | 7.37 | 9.8 | 12.3 | 33.3 | 23.1 | 35.2 | 91.6 | 82.9 |
+| sf_0 | 2.82 | 3.8 | 4.7 | 33.3 | 23.1 | 13.9 | 70.3 | 63.0 |
+| fs_0 | 6.16 | 8.2 | 10.3 | 33.3 | 23.1 | 29.3 | 85.7 | 77.4 |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis`.
 
 ## Margins at the design point
 
-Each claim on VCM at every corner of the hand analysis, as the margin past its limit: the top of the tuning range over 125 Hz, the depth at the lock and with the largest signal over 40 dB, each quad's signal swing a side under 0.5 of its cross overdrive, integrator A's and the output's swing need under the candidate OTA's room above VCM, and the OTA's input pair drain and load margins over 50 mV. A negative figure is a claim that fails.
+Each claim on VCM at every corner of the hand analysis, as the margin past its limit: the top of the tuning range over 125 Hz, the depth at the lock and with the largest signal over 40 dB, each quad's signal swing a side under 0.5 of its cross overdrive, integrator A's and the output's swing need under `lsf_ota`'s room above VCM, and the OTA's input pair drain and load margins over 50 mV. A negative figure is a claim that fails.
 
 | corner | top of range (%) | depth at lock (dB) | depth with signal (dB) | quad swing | integrator A swing (mV) | output swing (mV) | pair drain (mV) | load (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 134 | 25.9 | 22.9 | 0.36 | 152 | 161 | 227 | 272 |
-| tt_0 | 129 | 23.3 | 23.3 | 0.34 | 157 | 166 | 195 | 335 |
-| tt_70 | 139 | 30.6 | 23.2 | 0.38 | 144 | 153 | 277 | 176 |
-| ss_0 | 43 | 10.3 | 10.4 | 0.19 | 173 | 180 | 128 | 424 |
-| ss_70 | 62 | 14.3 | 17.9 | 0.31 | 158 | 166 | 210 | 266 |
-| ff_0 | 237 | 25.1 | 23.6 | 0.39 | 139 | 148 | 262 | 245 |
-| ff_70 | 235 | 19.5 | 24.6 | 0.41 | 128 | 137 | 344 | 85 |
-| sf_0 | 53 | 9.6 | 4.0 | 0.12 | 172 | 180 | 34 | 482 |
-| fs_0 | 186 | 27.1 | 19.4 | 0.40 | 145 | 154 | 361 | 180 |
+| tt_27 | 134 | 23.9 | 27.5 | 0.36 | 162 | 170 | 272 | 307 |
+| tt_0 | 129 | 26.4 | 26.4 | 0.34 | 167 | 174 | 239 | 366 |
+| tt_70 | 139 | 21.8 | 26.4 | 0.38 | 154 | 162 | 324 | 215 |
+| ss_0 | 43 | 14.1 | 9.2 | 0.19 | 179 | 186 | 175 | 452 |
+| ss_70 | 62 | 21.1 | 21.4 | 0.31 | 166 | 173 | 260 | 300 |
+| ff_0 | 237 | 14.4 | 18.7 | 0.39 | 151 | 160 | 303 | 281 |
+| ff_70 | 235 | 13.1 | 16.4 | 0.41 | 140 | 149 | 388 | 129 |
+| sf_0 | 53 | 13.1 | 3.1 | 0.12 | 179 | 187 | 81 | 508 |
+| fs_0 | 186 | 15.5 | 20.5 | 0.40 | 156 | 164 | 402 | 219 |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis`.
 
 ## OTA headroom and offset
 
-Each OTA is a fully balanced two-stage Miller amplifier. The `nfet_01v8_lvt` input pair M1 has its gates on VCM and its body on VSS, its tail M2 sinks 2 I1, and `pfet_01v8_lvt` current sources M3 load it, with their gates on the common-mode feedback. Each first-stage output drives the gate of a common-source `pfet_01v8_lvt` M5, which an `nfet_01v8_lvt` M6 loads. There is no level shift, so the first-stage output V1 sits one VSG5 below VDD. Every figure below comes from one device at its own current and bias, simulated alone at each corner (analysis/otadata.sp).
+Each OTA is `lsf_ota`, a fully balanced two-stage Miller amplifier. The `nfet_01v8_lvt` input pair M1 has its gates on VCM and its body on VSS, its tail M2 sinks 2 I1, and `pfet_01v8_lvt` current sources M3 load it, with their gates on the common-mode feedback. Each first-stage output drives the gate of a common-source `pfet_01v8_lvt` M5, which an `nfet_01v8_lvt` M6 loads. There is no level shift, so the first-stage output V1 sits one VSG5 below VDD. Every figure below comes from one device at its own current and bias, simulated alone at each corner (analysis/otadata.sp). These are hand figures of the devices. The loaded figures of `lsf_ota` itself, in the biquad, come from `bench/ota.sp` (The OTA's loaded gain and crossover).
+
+The decks' defaults are the devices that `lsf_ota` draws, and the table gives those of this run. Each group of parallel units is simulated as one instance with a multiplier, which carries the current of the separate units and averages their mismatch alike. Units and currents are of one side, except the tail's, which both sides share.
+
+| device | type | units | W/L of a unit (um) | current (uA) |
+| --- | --- | --- | --- | --- |
+| M1, input pair | `nfet_01v8_lvt` | 4 | 2.5/20 | 0.25 |
+| M2, tail | `nfet_01v8_lvt` | 2 | 4/16 | 0.5 |
+| M3, load | `pfet_01v8_lvt` | 2 | 16/16 | 0.25 |
+| M5, driver | `pfet_01v8_lvt` | 1 | 100/6 | 0.75 |
+| M6, sink | `nfet_01v8_lvt` | 3 | 4/16 | 0.75 |
 
 The pair's drain sits at VDS1 = V1 - (VCM - VGS1), which must stay at least 50 mV above its VDSAT. The tail needs VCM - VGS1 - VDSAT2 of at least 50 mV and each load VDD - V1 - VDSAT3 of at least 50 mV. Each output can swing VDD - VCM - VDSAT5 above VCM and VCM - VDSAT6 below it.
 
-The input offset comes from the kit's threshold mismatch, sigma VT = A / sqrt(W L), with A = 5.456 mV um for `nfet_01v8_lvt` and 10.89 mV um for `pfet_01v8_lvt` (the kit's continuous models). The pair and the loads both count, sigma = sqrt(2 sigma VT1^2 + 2 (gm3 / gm1)^2 sigma VT3^2).
+The input offset comes from the kit's threshold mismatch, sigma VT = A / sqrt(W L), with A = 5.456 mV um for `nfet_01v8_lvt` and 10.89 mV um for `pfet_01v8_lvt` (the kit's continuous models). W is the width of all units of a side together. The pair and the loads both count, sigma = sqrt(2 sigma VT1^2 + 2 (gm3 / gm1)^2 sigma VT3^2).
 
 | corner | VGS1 (mV) | VSG5 (mV) | pair VDS (mV) | pair margin (mV) | tail margin (mV) | load margin (mV) | room above VCM (mV) | room below VCM (mV) | offset sigma (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 449 | 427 | 322 | 277 | 359 | 322 | 239 | 756 | 0.99 |
-| tt_0 | 468 | 482 | 286 | 245 | 348 | 385 | 244 | 767 | 0.99 |
-| tt_70 | 421 | 343 | 378 | 327 | 375 | 226 | 232 | 738 | 0.99 |
-| ss_0 | 485 | 566 | 219 | 178 | 330 | 474 | 246 | 766 | 1.00 |
-| ss_70 | 438 | 427 | 311 | 260 | 358 | 316 | 234 | 736 | 1.00 |
-| ff_0 | 451 | 398 | 353 | 312 | 365 | 295 | 242 | 769 | 0.98 |
-| ff_70 | 404 | 259 | 445 | 394 | 393 | 135 | 230 | 740 | 0.98 |
-| sf_0 | 446 | 621 | 125 | 84 | 370 | 532 | 247 | 767 | 1.00 |
-| fs_0 | 490 | 339 | 452 | 411 | 325 | 230 | 240 | 767 | 0.98 |
-| sf_70 | 398 | 482 | 217 | 166 | 398 | 374 | 235 | 738 | 1.00 |
-| fs_70 | 443 | 199 | 544 | 494 | 353 | 70 | 229 | 738 | 0.97 |
-| ss_0_lowv | 486 | 567 | 159 | 118 | 330 | 475 | 186 | 766 | 1.00 |
-| ff_70_lowv | 404 | 260 | 384 | 333 | 393 | 136 | 170 | 740 | 0.98 |
+| tt_27 | 536 | 438 | 398 | 322 | 272 | 357 | 241 | 810 | 0.75 |
+| tt_0 | 550 | 491 | 359 | 289 | 266 | 416 | 246 | 817 | 0.76 |
+| tt_70 | 514 | 355 | 459 | 374 | 281 | 265 | 234 | 798 | 0.76 |
+| ss_0 | 568 | 573 | 295 | 225 | 247 | 502 | 248 | 817 | 0.77 |
+| ss_70 | 532 | 437 | 396 | 310 | 263 | 350 | 237 | 797 | 0.77 |
+| ff_0 | 532 | 410 | 422 | 353 | 284 | 331 | 243 | 818 | 0.75 |
+| ff_70 | 497 | 274 | 523 | 438 | 300 | 179 | 232 | 798 | 0.75 |
+| sf_0 | 527 | 626 | 201 | 131 | 288 | 558 | 250 | 817 | 0.77 |
+| fs_0 | 572 | 352 | 521 | 452 | 243 | 269 | 241 | 817 | 0.74 |
+| sf_70 | 492 | 490 | 302 | 216 | 304 | 407 | 238 | 798 | 0.77 |
+| fs_70 | 537 | 215 | 622 | 537 | 259 | 116 | 230 | 798 | 0.74 |
+| ss_0_lowv | 568 | 573 | 235 | 165 | 247 | 502 | 188 | 817 | 0.77 |
+| ff_70_lowv | 497 | 274 | 463 | 378 | 300 | 179 | 172 | 798 | 0.74 |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis`.
 
@@ -197,30 +207,30 @@ Two second methods check the formulas. A half circuit of the first stage and the
 
 | corner | pair VDS, formula (mV) | pair VDS, half circuit (mV) | offset sigma, formula (mV) | offset sigma, samples (mV) |
 | --- | --- | --- | --- | --- |
-| tt_27 | 322 | 322 | 0.99 | 0.93 |
-| tt_0 | 286 | 286 | 0.99 | 0.93 |
-| tt_70 | 378 | 378 | 0.99 | 0.93 |
-| ss_0 | 219 | 219 | 1.00 | 0.94 |
-| ss_70 | 311 | 311 | 1.00 | 0.94 |
-| ff_0 | 353 | 353 | 0.98 | 0.92 |
-| ff_70 | 445 | 445 | 0.98 | 0.92 |
-| sf_0 | 125 | 125 | 1.00 | 0.94 |
-| fs_0 | 452 | 452 | 0.98 | 0.92 |
-| sf_70 | 217 | 217 | 1.00 | 0.94 |
-| fs_70 | 544 | 544 | 0.97 | 0.92 |
-| ss_0_lowv | 159 | 159 | 1.00 | 0.94 |
-| ff_70_lowv | 384 | 384 | 0.98 | 0.92 |
+| tt_27 | 398 | 398 | 0.75 | 0.69 |
+| tt_0 | 359 | 359 | 0.76 | 0.69 |
+| tt_70 | 459 | 459 | 0.76 | 0.69 |
+| ss_0 | 295 | 295 | 0.77 | 0.71 |
+| ss_70 | 396 | 396 | 0.77 | 0.70 |
+| ff_0 | 422 | 422 | 0.75 | 0.68 |
+| ff_70 | 523 | 523 | 0.75 | 0.68 |
+| sf_0 | 201 | 201 | 0.77 | 0.71 |
+| fs_0 | 521 | 521 | 0.74 | 0.68 |
+| sf_70 | 302 | 302 | 0.77 | 0.71 |
+| fs_70 | 622 | 622 | 0.74 | 0.68 |
+| ss_0_lowv | 235 | 235 | 0.77 | 0.71 |
+| ff_70_lowv | 463 | 463 | 0.74 | 0.68 |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis`.
 
 | figure | limit | worst corner | value (mV) | result |
 | --- | --- | --- | --- | --- |
-| input pair drain margin | >= 50.0 mV | sf_0 | 84 | pass |
-| tail margin | >= 50.0 mV | fs_0 | 325 | pass |
-| load margin | >= 50.0 mV | fs_70 | 70 | pass |
-| room above VCM |  | ff_70_lowv | 170 |  |
-| room below VCM |  | ss_70 | 736 |  |
-| offset sigma |  | sf_0 | 1.00 |  |
+| input pair drain margin | >= 50.0 mV | sf_0 | 131 | pass |
+| tail margin | >= 50.0 mV | fs_0 | 243 | pass |
+| load margin | >= 50.0 mV | fs_70 | 116 | pass |
+| room above VCM |  | ff_70_lowv | 172 |  |
+| room below VCM |  | ss_70 | 797 |  |
+| offset sigma |  | sf_0 | 0.77 |  |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis`.
 
@@ -250,14 +260,14 @@ Each row takes the worst corner. A corner is picked by its figure alone, so the 
 | --- | --- | --- | --- | --- |
 | lowest notch | <= 80.0 Hz | ff_0 | 11.778 | pass |
 | highest notch | >= 125.0 Hz | ss_0 | 179.130 | pass |
-| depth at the lock | >= 40.0 dB | sf_0 | 49.555 | pass |
-| phase error at integrator A | <= 0.2 deg | sf_0 | 0.146 | pass |
-| depth with the 10 Hz signal | >= 40.0 dB | sf_0 | 43.971 | pass |
+| depth at the lock | >= 40.0 dB | sf_0 | 53.054 | pass |
+| phase error at integrator A | <= 0.2 deg | ff_70 | 0.106 | pass |
+| depth with the 10 Hz signal | >= 40.0 dB | sf_0 | 43.056 | pass |
 | quad swing over cross overdrive | <= 0.5 | sf_0 | 0.379 | pass |
-| integrator A's swing within the OTA | >= 0 mV | ff_70 | 127.547 | pass |
-| output swing within the OTA | >= 0 mV | ff_70 | 136.876 | pass |
-| input pair drain margin | >= 50.0 mV | sf_0 | 84.142 | pass |
-| tail margin | >= 50.0 mV | fs_0 | 325.406 | pass |
-| load margin | >= 50.0 mV | fs_70 | 69.922 | pass |
+| integrator A's swing within the OTA | >= 0 mV | ff_70 | 140.393 | pass |
+| output swing within the OTA | >= 0 mV | ff_70 | 149.016 | pass |
+| input pair drain margin | >= 50.0 mV | sf_0 | 131.035 | pass |
+| tail margin | >= 50.0 mV | fs_0 | 243.093 | pass |
+| load margin | >= 50.0 mV | fs_70 | 116.463 | pass |
 
 Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otabench build/analysis`.
