@@ -227,7 +227,7 @@ proc sizing::doc_text {result command} {
             ${-a0} [expr {20 * log10(${-a0})}] [expr {${-fu_hz} / 1e3}] $least_text [dict get $ota gm_corner] \
             [expr {[dict get $ota gm_least] * 1e6}] [expr {[dict get $ota miller_f] * 1e12}] [expr {${-fu_hz} / 1e3}]]
     } else {
-        lappend text [format "The budget above uses the loaded gain and crossover of `lsf_ota` at each corner (The OTA's loaded gain and crossover). %s In the device data the candidate's lvt input pair's gm is least at %s, %.2f uS, so a Miller capacitor of %.2f pF or less would keep the %g kHz unity-gain frequency first aimed at there; lsf_ota's own crossover is in the table below." \
+        lappend text [format "The budget above uses the loaded gain and crossover of `lsf_ota` at each corner (The OTA's loaded gain and crossover). %s In the device data the `nfet_01v8_lvt` input device's gm is least at %s, %.2f uS, so a Miller capacitor of %.2f pF or less would keep the %g kHz unity-gain frequency first aimed at there; lsf_ota's own crossover is in the table below." \
             $least_text [dict get $ota gm_corner] \
             [expr {[dict get $ota gm_least] * 1e6}] [expr {[dict get $ota miller_f] * 1e12}] [expr {${-fu_hz} / 1e3}]]
 

@@ -60,9 +60,9 @@ proc shared_run {deck} {
 
 # Swing at 20 % gain loss
 
-# VDSAT of the 80/4 um driver at 0.75 uA is 56 mV at tt_27, so the headroom
-# is 1.2 - 0.9 - 0.056 = 0.244 V, and the sink side (VCM - VDSAT of one
-# 4/16 um sink, above 0.8 V) has more. The bench gives 115 mV, about half.
+# VDSAT of the 100/6 um driver at 0.75 uA is 58.5 mV at tt_27, so the headroom
+# is 1.2 - 0.9 - 0.0585 = 0.2415 V, and the sink side (VCM - VDSAT of one
+# 4/16 um sink, above 0.8 V) has more. The bench gives 119.9 mV, about half.
 test ota_large-1.1 {the 20 % gain-loss swing at tt_27 within a factor of sqrt 2 of the headroom VDD - VCM - VDSAT of the driver, and twice or half of it not} {
     set vdsat [dict get [bench_values [file join $cases driver_vdsat.sp] [file join $runs driver_vdsat]] driver_vdsat_v]
     set headroom [expr {1e3 * (1.2 - 0.9 - abs($vdsat))}]

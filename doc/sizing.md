@@ -89,7 +89,7 @@ Cc is sized for the largest least depth over the corners. It is used even where 
 
 ## OTA
 
-The budget above uses the loaded gain and crossover of `lsf_ota` at each corner (The OTA's loaded gain and crossover). On its own the gain lead stays within the 0.2 degree allotment at every corner for A0 of 1965 (65.9 dB) or more, set by (gA + gB) / G at ff_0, and the bandwidth lag for 28.6 kHz or more. In the device data the candidate's lvt input pair's gm is least at ss_70, 9.29 uS, so a Miller capacitor of 7.39 pF or less would keep the 200 kHz unity-gain frequency first aimed at there; lsf_ota's own crossover is in the table below.
+The budget above uses the loaded gain and crossover of `lsf_ota` at each corner (The OTA's loaded gain and crossover). On its own the gain lead stays within the 0.2 degree allotment at every corner for A0 of 1965 (65.9 dB) or more, set by (gA + gB) / G at ff_0, and the bandwidth lag for 28.6 kHz or more. In the device data the `nfet_01v8_lvt` input device's gm is least at ss_70, 9.29 uS, so a Miller capacitor of 7.39 pF or less would keep the 200 kHz unity-gain frequency first aimed at there; lsf_ota's own crossover is in the table below.
 
 ## The OTA's loaded gain and crossover
 
