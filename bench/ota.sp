@@ -11,51 +11,19 @@
 .include ../netlist/lsf_diffpair_w2p5_l20_f4.spice
 .include ../netlist/lsf_ota.spice
 
-.param vdd=1.2 vcm=0.9 vwell=0.9 ibias=0.25u gain=1e5
-.csparam ibias={ibias}
+.param vdd=1.2 vcm=0.9 vwell=0.9 ibias=0.25u gain=1e5 vc=0.125 locktop=1.2 lockfallback=0
+.csparam biascurrent={ibias}
 .csparam supply={vdd}
+.csparam commonmode={vcm}
+.csparam locktop={locktop}
+.csparam lockfallback={lockfallback}
 .option reltol=1e-5 abstol=1e-15 vntol=1e-9
 
-* Integrator B's amplifier is an ideal inverting differential E source with
-* its outputs held at VCM. It is a bench element, never built.
-.subckt amplifier sump sumn outp outn cm
-eoutp outp cm sump sumn {-gain / 2}
-eoutn outn cm sump sumn {gain / 2}
-.ends
+.include ../bench/biquad.inc
 
-* Supplies and bias. The quads' guard rings have their own source, so that
-* vdd feeds only the OTA and IBIAS.
-vdd vdd 0 {vdd}
-vrings rings 0 {vdd}
-vwell well 0 {vwell}
-vcm cm 0 {vcm}
-vcmpin cmpin 0 dc {vcm} ac 0
-ibias vdd bias {ibias}
-vgd gd 0 0
-vgc gc 0 0.125
-
-* Differential pilot, the minus side's source turned round
-vinput common 0 {vcm}
-vpilotp inp common dc 0 ac 0.5
-vpilotn common inn dc 0 ac 0.5
-
-* Integrator A: Gin and G21 cross their inputs, C1 from each output to its
-* own virtual ground. OUTP follows INP, so the virtual ground of aoutp
-* drives INN. The sources in series with the OTA's inputs carry the loop
-* injection and the noise reference.
-xgin inn inp asump asumn gd gc well rings 0 lsf_quad_w0p42_l20_n13
-xg21 outn outp asump asumn gd gc well rings 0 lsf_quad_w0p42_l20_n13
-vinjectp asumn otainp dc 0 ac 0
-vinjectn asump otainn dc 0 ac 0
+* Current injection at the OTA's inputs, beside the voltage sources in series
 iinjectp 0 otainp dc 0 ac 0
 iinjectn 0 otainn dc 0 ac 0
-xota otainp otainn aoutp aoutn cmpin bias vdd 0 lsf_ota
-
-* Integrator B: G12 and GQ straight, Cf from the input
-xg12 aoutp aoutn bsump bsumn gd gc well rings 0 lsf_quad_w0p42_l20_n6
-xarray aoutp asump aoutn asumn outp bsump outn bsumn inp bsump inn bsumn 0 lsf_capmim_c26_12_12_s28p7
-xgq outp outn bsump bsumn gd gc well rings 0 lsf_quad_w0p42_l20_n9
-xamplifierb bsump bsumn outp outn cm amplifier
 
 * Noise twin: a second lsf_ota on its own supply, off until the noise run.
 * It then takes the first OTA's input voltages, servoed through 1 TH so that
@@ -82,54 +50,21 @@ cgroundn twininn 0 1
 vnoise twininp twinpinp dc 0 ac 1
 xtwin twinpinp twininn twinoutp twinoutn cmpin biastwin vddtwin 0 lsf_ota
 
-* Starting guesses near the operating point, for both OTAs. From ngspice's
-* own start the OTA needs gmin stepping, which fails now and then far from
-* the lock (VC = 0.605 V at ss 0 C), and the runner refuses that message.
-.nodeset v(otainp)={vcm} v(otainn)={vcm} v(aoutp)={vcm} v(aoutn)={vcm} v(bias)=0.5
-.nodeset v(xota.x1a)=0.6 v(xota.x1b)=0.6 v(xota.za)=0.6 v(xota.zb)=0.6 v(xota.cmc)=0.55 v(xota.cmr)=0.55
-.nodeset v(xota.pb)=0.6 v(xota.tail)=0.3 v(xota.tca)=0.2 v(xota.tcb)=0.2 v(xota.su)=0
-.nodeset v(xtwin.x1a)=0.6 v(xtwin.x1b)=0.6 v(xtwin.za)=0.6 v(xtwin.zb)=0.6 v(xtwin.cmc)=0.55 v(xtwin.cmr)=0.55
-.nodeset v(xtwin.pb)=0.6 v(xtwin.tail)=0.3 v(xtwin.tca)=0.2 v(xtwin.tcb)=0.2 v(xtwin.su)=0
-.nodeset v(twinoutp)={vcm} v(twinoutn)={vcm} v(twininp)={vcm} v(twininn)={vcm} v(twinpinp)={vcm} v(biastwin)=0.5
+* Starting guesses for the noise twin, as the OTA's in the bench include
+.nodeset v(xtwin.x1a)={vdd - 0.45} v(xtwin.x1b)={vdd - 0.45} v(xtwin.za)={vdd - 0.45} v(xtwin.zb)={vdd - 0.45}
++ v(xtwin.cmc)={vdd - 0.5} v(xtwin.cmr)={vdd - 0.5} v(xtwin.pb)={vdd - 0.4} v(xtwin.su)=0
++ v(xtwin.tail)=0.35 v(xtwin.tca)=0.2 v(xtwin.tcb)=0.2
++ v(twinoutp)={vcm} v(twinoutn)={vcm} v(twininp)={vcm} v(twininn)={vcm} v(twinpinp)={vcm} v(biastwin)=0.5
+
+* The lock, then the operating point there, checked
+.include ../bench/lock.inc
+.include ../bench/oppoint.inc
 
 .control
-* Lag of integrator A behind the input at 100 Hz, less 90 degrees
-define error(va, vin) -90 - 180 * phase(va / vin) / pi
-
-* Lock by bisection from 10 mV
-set low = 0.01
-set high = 1.2
-alter vgc dc = $low
-ac lin 1 100 100
-let lowerror = error(v(aoutp) - v(aoutn), v(inp) - v(inn))
-set lowerror = $&lowerror
-alter vgc dc = $high
-ac lin 1 100 100
-let higherror = error(v(aoutp) - v(aoutn), v(inp) - v(inn))
-if $lowerror * $&higherror >= 0
-  echo "error: no lock between $low and $high V, errors $lowerror and $&higherror degrees"
-  quit 1
-end
-repeat 40
-  let middle = ($low + $high) / 2
-  set middle = $&middle
-  alter vgc dc = $middle
-  ac lin 1 100 100
-  let middleerror = error(v(aoutp) - v(aoutn), v(inp) - v(inn))
-  if $&middleerror * $lowerror > 0
-    set low = $middle
-  else
-    set high = $middle
-  end
-end
-echo "vc_lock_v = $middle"
-echo "lock_error_deg = $&middleerror"
-
-* Operating point at the lock
-op
+* Figures of the operating point at the lock
 let cm_error = 1000 * ((v(aoutp) + v(aoutn)) / 2 - v(cmpin))
 let idd = -1e6 * i(vdd)
-let share = 100 * ibias / (-i(vdd))
+let share = 100 * biascurrent / (-i(vdd))
 echo "cm_error_mv = $&cm_error"
 echo "idd_ua = $&idd"
 echo "ibias_share_pct = $&share"
@@ -160,8 +95,8 @@ echo "a0_db = $&a0"
 * looking back into C1 and the OTA's output at the crossover (tt 27 C), and
 * a voltage alone reads the margin 11 degrees high. injection_ratio is that
 * ratio, the gates' impedance over the source side's.
-alter vpilotp ac = 0
-alter vpilotn ac = 0
+alter vinp ac = 0
+alter vinn ac = 0
 alter vinjectp ac = 0.5
 alter vinjectn ac = -0.5
 ac dec 20 100 10meg
@@ -205,7 +140,7 @@ alter vcmpin ac = 0
 
 * Input noise of the twin at 10 and 100 Hz, once its operating point is checked
 alter vddtwin dc = supply
-alter ibiastwin dc = ibias
+alter ibiastwin dc = biascurrent
 op
 let apart = abs(v(twinoutp) - v(aoutp)) + abs(v(twinoutn) - v(aoutn)) + abs(v(twininp) - v(otainp)) + abs(v(twininn) - v(otainn))
 if $&apart > 1e-4

@@ -14,32 +14,14 @@
 .include ../netlist/lsf_ota.spice
 
 .param vdd=1.2 vcm=0.9 vwell=0.9 gain=1e5 ibias=0.25u vc=0.127
+.csparam supply={vdd}
+.csparam commonmode={vcm}
 .option reltol=1e-5 abstol=1e-15 vntol=1e-9
 
-.subckt amplifier sump sumn outp outn cm
-eoutp outp cm sump sumn {-gain / 2}
-eoutn outn cm sump sumn {gain / 2}
-.ends
-
-vdd vdd 0 {vdd}
-vwell well 0 {vwell}
-vcm cm 0 {vcm}
-vgd gd 0 0
-vgc gc 0 {vc}
-ibias vdd bias {ibias}
-vinput inp 0 {vcm}
-vinputn inn 0 {vcm}
-
-xgin inn inp asump asumn gd gc well vdd 0 lsf_quad_w0p42_l20_n13
-xg21 outn outp asump asumn gd gc well vdd 0 lsf_quad_w0p42_l20_n13
-xota asumn asump aoutp aoutn cm bias vdd 0 lsf_ota
-xg12 aoutp aoutn bsump bsumn gd gc well vdd 0 lsf_quad_w0p42_l20_n6
-xarray aoutp asump aoutn asumn outp bsump outn bsumn inp bsump inn bsumn 0 lsf_capmim_c26_12_12_s28p7
-xgq outp outn bsump bsumn gd gc well vdd 0 lsf_quad_w0p42_l20_n9
-xamplifierb bsump bsumn outp outn cm amplifier
+.include ../bench/biquad.inc
+.include ../bench/oppoint.inc
 
 .control
-op
 * One device of each group: the pair, the tail, a load, the driver, a sink,
 * the feedback pair, its reference device, its tail and the diode CMC
 let m_pair = 1000*(abs(@m.xota.xpair.xa1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xpair.xa1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))

@@ -493,3 +493,43 @@ The plan's fifth round (cases DR5-1 to DR5-6 in the plan's review record) follow
      - The plan's own text; our area row is the specification's 0.3 mm2, and the biquad's floorplan is measured against it.
      - The ``area`` row on the drawn biquad.
      - open (``notch:spec:area``)
+
+Review of the OTA on the listed transistors
+-------------------------------------------
+
+The move of ``lsf_ota`` onto the listed transistors was reviewed as an architecture change by a helper that saw only the specification, the plan, the plan's review record and the before and after netlists. It ran the OTA loaded as integrator A in a test circuit of its own (a real ``G12`` quad, C1 and a copy of the virtual ground) at the six corners, sf 0 C and fs 70 C, four of them at 1.14 V, with 40 mismatch samples a version at tt 27 C and sf 0 C, 54 start-up transients and two trial fixes. It did not run extracted netlists, the biquad with two real OTAs, depth, THD, supply ramps or the VCM-late case. Its A0 agrees with ours within 0.15 dB at ff 70 C and fs 70 C. It found no leakage from the lvt start-up devices that matters (4.9 pA at ff 70 C), every start-up reached the working state, and both margins and the supply stayed inside their rows. The cases are below in our words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 26 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR6-1
+     - The lvt pair's larger mismatch raises the offset (0.57 to 0.78 mV sigma at tt 27 C in the reviewer's circuit; 0.45 to 0.66 mV in ours at tt 0 C), so integrator A's swing need rises past what the OTA swings at sf 0 C and at 1.14 V.
+     - high
+     - The need is recomputed with the measured 0.675 mV, and the swing rows rise from 90 to 99 mV (OTA, Start-up, swing and offset). The six corners keep 28 mV or more. The reviewer's lever, two 2.5/20 um devices in series a finger (0.63 mV in its circuit), needs a series-finger pair generator and is the next step.
+     - ``ota_swing_gain_loss`` and ``ota_swing_hd3`` at 99 mV; ``bench/ota_swing.sp`` at every crossing outside CI.
+     - six corners passing; ``lsf:crossing:ota_swing_sf_0``, ``lsf:crossing:ota_swing_low_supply`` and ``lsf:crossing:ota_sf_0_low_supply`` listed
+   * - DR6-2
+     - At sf 0 C and 1.14 V the pair's drain room closes: the lvt pair's common source sits higher and the 100/6 um driver sets the first-stage output lower. Our bench gives 68 mV of VDS - VDSAT on the pair, A0 68.3 dB and 29.3 mV of swing at 20 % gain loss there. With VCM 20 mV high the reviewer's circuit lost a further 4 dB.
+     - medium
+     - Listed with its figures. A wider driver gives the pair its room back but costs A0 at fs 70 C (200/6 um: 65.2 dB in the reviewer's circuit); the series-finger pair gave 71.1 dB there in the reviewer's circuit and is the next step. VCM's own tolerance is not in the specification, and the run at VCM + 20 mV was not repeated here.
+     - ``bench/ota.sp``, ``bench/ota_swing.sp`` and ``bench/ota_margins.sp`` at sf 0 C, 1.14 V, outside CI.
+     - listed (``lsf:crossing:ota_sf_0_low_supply``)
+   * - DR6-3
+     - A0 at ff 70 C falls from 73.3 to 72.0 dB, close to the least A0 that the phase budget needs, and the crossover falls by about 7 %.
+     - low
+     - The compensation pick was redone on this OTA's loaded A0 and crossover (15.4 fF, least depth 53.1 dB; Hand sizing, Compensation).
+     - ``make sizing`` from ``make otabench``.
+     - built, passing
+   * - DR6-4
+     - The built pair (4 x 2.5/20 um, 200 um2 a side) is not the study's (4 x 5/16 um), and OTA A's 33 uVrms at ff 70 C leaves little of the 40 uVrms OTA allotment for OTA B.
+     - low
+     - The OTA page gives the built sizes and the lever sweep that chose them. OTA B's share is measured once the biquad has two real OTAs.
+     - The biquad's ``noise`` bench.
+     - open (``lsf:budget:ota_noise``, ``lsf:bench:noise``)

@@ -13,7 +13,7 @@ proc deck_copy {deck folder replacements} {
     set text [read $handle]
     close $handle
     set text [string map $replacements $text]
-    set text [string map [list ../netlist/ $root/netlist/ ../tests/ $root/tests/] $text]
+    set text [string map [list ../netlist/ $root/netlist/ ../bench/ $root/bench/ ../tests/ $root/tests/] $text]
     file mkdir $folder
     set copy [file join $folder [file tail $deck]]
     set handle [open $copy w]

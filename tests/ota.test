@@ -196,7 +196,7 @@ proc refused_run {name replacements} {
     global scratch
     set folder [file join $scratch ota_$name]
     file delete -force $folder
-    set deck [deck_copy bench/ota.sp $folder [concat {{repeat 40} {repeat 4}} $replacements]]
+    set deck [deck_copy bench/ota.sp $folder $replacements]
     list [catch {bench_values $deck [file join $folder run]} output] $output
 }
 
@@ -301,7 +301,7 @@ test ota-1.11 {OTA A's noise at the output against the densities and gains at 10
 } {1 0 0}
 
 test ota-2.1 {a lock bracket without a sign change fails the run} {
-    lassign [refused_run nolock {{set high = 1.2} {set high = 0.02}}] status output
+    lassign [refused_run nolock {{locktop=1.2} {locktop=0.02}}] status output
     list $status [regexp {no lock between 0.01 and 0.02 V} $output]
 } {1 1}
 

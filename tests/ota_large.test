@@ -92,11 +92,11 @@ test ota_large-1.3 {a stand-in whose gain never falls fails the bench past its b
     list $status [regexp {A0 still above 0.8 of its value with 0.024 V forced} $output] [regexp -line {^gain_loss_swing_mv = } $output]
 } {1 1 0}
 
-test ota_large-1.4 {a stand-in whose outputs sit 55 mV above VCM fails at the supply sweep} {
+test ota_large-1.4 {a stand-in whose outputs sit 55 mV above VCM fails the operating-point check} {
     set ota [standin tanh_off {{BP OUTP VCM V = } {BP OUTP VCM V = 0.055 + } {BN OUTN VCM V = } {BN OUTN VCM V = 0.055 + }}]
     set deck [with_ota bench/ota_swing.sp tanh_off $ota]
     lassign [run_result $deck [file join $runs tanh_off run]] status output
-    list $status [regexp {supply sweep ends with the outputs' common mode 0\.055\d* V from VCM} $output]
+    list $status [regexp {the outputs' common mode less VCM is 0\.055\d* V, outside -0\.05 to 0\.05 V} $output]
 } {1 1}
 
 # The stand-in's common mode rises as 5 / V times the swing a side squared,
@@ -195,19 +195,19 @@ proc faulted_startup {name} {
     bench_values $deck [file join $copy run]
 }
 
-test ota_large-3.1 {at tt_27 the supply sweep and every start reach the operating point} {
+test ota_large-3.1 {at tt_27 the lock is found and every start reaches the operating point} {
     set values [shared_run ota_startup.sp]
-    list [dict get $values lock_found] [expr {abs([dict get $values sweep_cm_error_mv]) < 10}] {*}[started $values]
-} {1 1 1 1 1 1 1}
+    list [dict get $values lock_found] {*}[started $values]
+} {1 1 1 1 1 1}
 
-test ota_large-3.2 {with the start-up's detectors left out SU stays high, and the sweep and every start end with the outputs past 100 mV from VCM} {
+test ota_large-3.2 {with the start-up's detectors left out SU stays high, and every start ends with the outputs past 100 mV from VCM} {
     set values [faulted_startup startup_stuck]
-    set rows [list [expr {abs([dict get $values sweep_cm_error_mv]) > 100}]]
+    set rows {}
     foreach start $starts {
         lappend rows [expr {abs([dict get $values ${start}_cm_error_mv]) > 100}]
     }
     set rows
-} {1 1 1 1 1 1}
+} {1 1 1 1 1}
 
 # In the loaded integrator the bench sees a missing start-up only in the
 # drivers-off start's settling: G21, on integrator B's outputs, and Gin hold
@@ -220,7 +220,7 @@ test ota_large-3.3 {with the start-up's pull-downs left out every start still re
 } {1 1 1 1 1 1}
 
 test ota_large-3.4 {without a lock the starts run at 0.13 V and print every figure} {
-    set deck [deck_copy bench/ota_startup.sp [file join $runs nolock] {{set high = 1.2} {set high = 0.011}}]
+    set deck [deck_copy bench/ota_startup.sp [file join $runs nolock] {{locktop=1.2} {locktop=0.011}}]
     set values [bench_values $deck [file join $runs nolock run]]
     set names {}
     foreach start $starts {

@@ -151,8 +151,9 @@ The six corners come from `signoff run signoff/notch.toml --only drc,lvs,pex,spe
 | fs 70 C | 0.1451 | 69.3 | 218 | 79.3 | 42.0 | 72.2 | 2.810 | 7.22 | 475 / 178 | 27.4 |
 | ss 0 C, high passives, 1.14 V | 0.1569 | 74.8 | 381 | 81.3 | 43.4 | 82.7 | 2.801 | 5.90 | 449 / 157 | 11.0 |
 | ff 70 C, low passives, 1.14 V | 0.1134 | 71.1 | 220 | 71.3 | 49.7 | 66.3 | 2.837 | 4.87 | 470 / 177 | 33.0 |
+| sf 0 C, 1.14 V | 0.1235 | 68.3 | 294 | 78.9 | 47.6 | 77.8 | 2.831 | 4.58 | 445 / 155 | 11.8 |
 
-Every binding row holds at the six corners. The least A0 is 72.0 dB at ff 70 C, against the row's 70 dB. The least margins are 71.3 degrees (differential) and 66.2 degrees (common mode), both at ff 70 C. At the crossings, A0 is 69.3 dB at fs 70 C, 0.7 dB under the row's 70 dB. This is a crossing miss (`lsf:crossing:ota_a0_fs_70`). There the loads keep 119 mV (Headroom of the schematic), and the quads' self-admittance at the fs 70 C lock is 5.7 times G against 7.4 at ff 0 C, so the gain lead stays inside its allotment down to about 64 dB (DR4-1). OTA A's noise at the output, half of the OTA flicker allotment in power, is missed at ff 0 C and ff 70 C. That row is information only, as the specification's noise row is. The quads' self-admittance lifts the noise gain to 14.7 at ff 70 C. At 1.14 V the OTA loses 0.9 to 1.8 dB of A0 and none of its margins.
+Every binding row holds at the six corners. The least A0 is 72.0 dB at ff 70 C, against the row's 70 dB. The least margins are 71.3 degrees (differential) and 66.2 degrees (common mode), both at ff 70 C. At the crossings, A0 is 69.3 dB at fs 70 C, 0.7 dB under the row's 70 dB. This is a crossing miss (`lsf:crossing:ota_a0_fs_70`). There the loads keep 119 mV (Headroom of the schematic), and the quads' self-admittance at the fs 70 C lock is 5.7 times G against 7.4 at ff 0 C, so the gain lead stays inside its allotment down to about 64 dB (DR4-1). OTA A's noise at the output, half of the OTA flicker allotment in power, is missed at ff 0 C and ff 70 C. That row is information only, as the specification's noise row is. The quads' self-admittance lifts the noise gain to 14.7 at ff 70 C. At 1.14 V the OTA loses 0.9 to 1.8 dB of A0 at ss 0 C and ff 70 C and none of its margins. The run at sf 0 C and 1.14 V was added after the review of this OTA (DR6-2): A0 falls to 68.3 dB there, because the pair keeps only 68 mV of VDS - VDSAT, and that crossing is listed (`lsf:crossing:ota_sf_0_low_supply`). The runs at 1.14 V are read from their logs where `bench/run.tcl` refused a gmin-stepping message.
 
 ## Headroom of the schematic
 
@@ -172,8 +173,9 @@ VDS - VDSAT of one device of each group, in mV, from `tclsh bench/run.tcl bench/
 | fs 70 C | 535 | 260 | 119 | 222 | 499 | 91 | 190 |
 | ss 0 C, high passives, 1.14 V | 162 | 249 | 505 | 182 | 141 | 93 | 562 |
 | ff 70 C, low passives, 1.14 V | 375 | 300 | 182 | 166 | 334 | 147 | 251 |
+| sf 0 C, 1.14 V | 68 | 288 | 561 | 184 | 40 | 148 | 618 |
 
-The pair's least margin, 128 mV at sf 0 C, and the load's, 119 mV at fs 70 C, are the two ends of the first-stage output's window. The lvt pair keeps 66 mV less at sf 0 C than the first OTA's standard-threshold pair did, and the load keeps 19 mV more at fs 70 C. The driver's margin is the room above VCM for integrator A's upward swing. It is 166 mV at ff 70 C 1.14 V, and Output swing below sets it against the need. The feedback tails keep 86 mV at ss 70 C.
+The pair's least margin, 128 mV at sf 0 C (68 mV there at 1.14 V), and the load's, 119 mV at fs 70 C, are the two ends of the first-stage output's window. The feedback pair keeps 40 mV at sf 0 C and 1.14 V. The lvt pair keeps 66 mV less at sf 0 C than the first OTA's standard-threshold pair did, and the load keeps 19 mV more at fs 70 C. The driver's margin is the room above VCM for integrator A's upward swing. It is 166 mV at ff 70 C 1.14 V, and Output swing below sets it against the need. The feedback tails keep 86 mV at ss 70 C.
 
 ## Hand checks
 
@@ -237,6 +239,7 @@ Swing of integrator A a side:
 | fs 70 C | 69.3 | 116.9 | 358 | 233 (lower bound) | 0.42 |
 | ss 0 C, high passives, 1.14 V | 74.8 | 62.3 | 191 | 121 | 1.00 |
 | ff 70 C, low passives, 1.14 V | 71.1 | 77.2 | 331 | 212 (lower bound) | 0.99 |
+| sf 0 C, 1.14 V | 68.3 | 29.3 | 132 | 84 | 1.00 |
 
 Integrator A's need a side (Hand sizing, Swing of integrator A) is:
 - the signal's 33.3 mV;
@@ -247,6 +250,7 @@ With the offset that the samples below measure (0.675 mV sigma at sf 0 C, the la
 - It holds 101.8 mV at ss 0 C and more at the other five corners.
 - sf 0 C gives 62.0 mV, short of its own need of 73.0 mV (`lsf:crossing:ota_swing_sf_0`).
 - ss 0 C at 1.14 V gives 62.3 mV against 73.4 mV, and ff 70 C at 1.14 V 77.2 mV against 93.1 mV (`lsf:crossing:ota_swing_low_supply`).
+- sf 0 C at 1.14 V gives 29.3 mV against 73.2 mV (`lsf:crossing:ota_sf_0_low_supply`).
 
 Integrator A's swing margin at each corner and crossing sets the 20 % gain-loss swing against that corner's own need. The need is the signal's 33.3 mV, plus the interference's 23.1 mV, plus 3 sigma of 0.675 mV through both OTAs' offset gains from Hand sizing, Swing of integrator A, plus the corner's own common-mode error from the start-up table. fs 70 C is not a corner of the hand analysis, so it takes fs 0 C's gains, and the 1.14 V runs take those of their corner at 1.2 V.
 
@@ -264,8 +268,9 @@ Integrator A's swing margin at each corner and crossing sets the 20 % gain-loss 
 | fs 70 C (fs 0 C's gains) | 8.2 / 10.3 | 26.7 | 7.2 | 90.3 | 116.9 | +26.6 |
 | ss 0 C, high passives, 1.14 V | 3.4 / 4.3 | 11.1 | 5.9 | 73.4 | 62.3 | -11.1 |
 | ff 70 C, low passives, 1.14 V | 9.8 / 12.3 | 31.8 | 4.9 | 93.1 | 77.2 | -15.9 |
+| sf 0 C, 1.14 V (sf 0 C's gains) | 3.8 / 4.7 | 12.2 | 4.6 | 73.2 | 29.3 | -43.9 |
 
-The six corners keep 28 mV or more. The three misses are sf 0 C, where the pair has the least room under the first-stage output, and the two runs at 1.14 V, where the driver has the least. The gain falls at about half the headroom VDD - VCM - VDSAT5, not at its end (test `ota_large-1.1`, a listed miss).
+The six corners keep 28 mV or more. The four misses are sf 0 C, where the pair has the least room under the first-stage output, the same corner at 1.14 V, where that room is nearly gone, and the other two runs at 1.14 V, where the driver has the least. The gain falls at about half the headroom VDD - VCM - VDSAT5, not at its end (test `ota_large-1.1`, a listed miss).
 
 Offset: `bench/ota_offset.sp` takes the input offset at VC = 0.13 V, where the offset hardly depends on VC, as Vos = Vout / A - Vin with A from AC at 0.1 Hz. In 100 fixed-seed samples (seeds 1 to 100, each `tclsh bench/run.tcl bench/ota_offset.sp DIR -process tt_mm -temp 0 -seed N`, and the same with `sf_mm`) it is -0.074 mV mean and 0.661 mV sigma at tt 0 C, and -0.073 and 0.675 mV at sf 0 C. Each sample took about 2 s of CPU (`time` over 80 of them, 8 cores). The Pelgrom estimate from the kit's mismatch coefficients is 0.75 mV at tt 27 C: the pair gives 0.386 mV a side, and the loads, 0.481 mV a side referred through gm3 / gm1 = 0.77, give 0.369 mV (test `ota_large-4.8`). signoff's 30 samples at tt 0 C give 0.631 mV sigma. The lvt pair's coefficient is 1.6 times the standard-threshold pair's, and its gate area is 200 um2 a side against 320, which together raise the sigma from the first OTA's 0.45 mV.
 
