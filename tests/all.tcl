@@ -13,7 +13,10 @@ proc refuse {message} {
 
 # Processors, for the default number of jobs
 proc processors {} {
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+    # nproc reports OMP_NUM_THREADS instead when it is set, and a shell that sets it
+    # to 1 for single-thread simulators would then run the files one at a time
+    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            && [string is integer -strict $count] && $count > 0} {
         return $count
     }
     if {![catch {open /proc/cpuinfo} handle]} {
@@ -119,18 +122,27 @@ for {set index 0} {$index < [llength $files]} {incr index} {
 set running 0
 set results {}
 
-proc start_next {} {
-    global files queue running buffers
-    set queue [lassign $queue index]
-    set channel [open |[list tclsh [lindex $files $index] 2>@1] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list collect $channel $index]
-    set buffers($channel) ""
-    incr running
+# Starts files up to the limit, and ends the wait once none is left
+proc fill {} {
+    global files queue running buffers jobs
+    while {$running < $jobs && [llength $queue]} {
+        set queue [lassign $queue index]
+        if {[catch {open |[list tclsh [lindex $files $index] 2>@1] r} channel]} {
+            finish $index $channel
+            continue
+        }
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list collect $channel $index]
+        set buffers($channel) ""
+        incr running
+    }
+    if {!$running} {
+        set ::done 1
+    }
 }
 
 proc collect {channel index} {
-    global queue running buffers
+    global running buffers
     append buffers($channel) [read $channel]
     if {![eof $channel]} {
         return
@@ -143,13 +155,9 @@ proc collect {channel index} {
     if {[catch {close $channel} message]} {
         append output [expr {$output eq "" ? "" : "\n"}] $message
     }
-    finish $index $output
     incr running -1
-    if {[llength $queue]} {
-        start_next
-    } elseif {!$running} {
-        set ::done 1
-    }
+    finish $index $output
+    fill
 }
 
 # One file's block, printed whole when it ends
@@ -188,10 +196,10 @@ proc finish {index output} {
 }
 
 set done 0
-while {$running < $jobs && [llength $queue]} {
-    start_next
+fill
+if {!$done} {
+    vwait done
 }
-vwait done
 
 # Totals in the order of the file list, whatever order the files ended in
 set passed 0

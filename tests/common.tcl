@@ -60,7 +60,11 @@ proc corner_folder {name edit} {
 # A refused size must name its parameter and leave no .mag behind
 proc refused {generator parameters pattern} {
     global scratch
-    set folder [file join $scratch refused_$generator]
+
+    # The folder carries the test file's name, because layout.test and capmim.test
+    # both refuse lsf_capmim sizes and may run at the same time
+    set suite [file rootname [file tail [info script]]]
+    set folder [file join $scratch refused_${suite}_$generator]
     file delete -force $folder
     lassign [magic_cell $generator $parameters $folder] status output
     list $status [regexp -- $pattern $output] [llength [glob -nocomplain -directory $folder *.mag]]

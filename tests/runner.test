@@ -66,7 +66,16 @@ test runner-2.1 {three one-second files take three seconds in one job and about 
     list [expr {$one >= 3e6}] [expr {$three < 2.5e6}]
 } {1 1}
 
-test runner-2.2 {each file's output is printed as one block} {
+test runner-2.2 {OMP_NUM_THREADS=1 does not bring the default down to one job} {
+    set saved [array get env OMP_NUM_THREADS]
+    set env(OMP_NUM_THREADS) 1
+    set default [lindex [time {runner slow_omp slow_a.test slow_b.test slow_c.test}] 0]
+    unset env(OMP_NUM_THREADS)
+    array set env $saved
+    expr {$default < 2.5e6 || [exec env -u OMP_NUM_THREADS nproc] < 3}
+} 1
+
+test runner-2.3 {each file's output is printed as one block} {
     lassign [runner blocks -jobs 3 slow_a.test slow_b.test slow_c.test] code lines
     set blocks {}
     foreach name {slow_a slow_b slow_c} {
@@ -87,7 +96,6 @@ test runner-3.1 {a -jobs of 0, below zero, not a whole number or missing is refu
 } {{{1 1} {1 1} {1 1} {1 1} {1 1} {1 1}} 0}
 
 test runner-3.2 {a garbled or missing misses file, an unknown option and a missing folder are refused} {
-    global fixtures
     set rows {}
     foreach {options pattern} [list \
             [list -misses [file join $fixtures misses_garbled]] {^error: .*misses_garbled line 2 is not NAME REASON$} \
