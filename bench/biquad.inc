@@ -44,6 +44,6 @@ eoutn outn cm bsump bsumn {gain / 2}
 * this circuit.
 .nodeset v(asump)={vcm} v(asumn)={vcm} v(otainp)={vcm} v(otainn)={vcm} v(aoutp)={vcm} v(aoutn)={vcm}
 + v(bsump)={vcm} v(bsumn)={vcm} v(ibias)=0.5
-+ v(xota.x1a)={vdd - 0.45} v(xota.x1b)={vdd - 0.45} v(xota.za)={vdd - 0.45} v(xota.zb)={vdd - 0.45}
-+ v(xota.cmc)={vdd - 0.5} v(xota.cmr)={vdd - 0.5} v(xota.pb)={vdd - 0.4} v(xota.su)=0
-+ v(xota.tail)=0.35 v(xota.tca)=0.2 v(xota.tcb)=0.2
++ v(xota.x1a)=0.6 v(xota.x1b)=0.6 v(xota.za)=0.6 v(xota.zb)=0.6
++ v(xota.cmc)=0.55 v(xota.cmr)=0.55 v(xota.pb)=0.6 v(xota.su)=0
++ v(xota.tail)=0.3 v(xota.tca)=0.2 v(xota.tcb)=0.2

@@ -458,16 +458,16 @@ The plan's fifth round (cases DR5-1 to DR5-6 in the plan's review record) follow
      - Covered by
      - State
    * - DR5-1
-     - On a 2-core machine the CI allotments add to more than the 45 minutes kept, before any biquad bench, mismatch sample or biquad fault; each offset sample under signoff sweeps the supply before its one operating point.
+     - On a 2-core machine the CI allotments add to more than the 45 minutes kept, before any biquad bench, mismatch sample or biquad fault; each offset sample under signoff swept the supply before its one operating point, about 80 s a sample.
      - high
-     - One include and one operating-point start for every bench, a deck that tunes once takes every figure of that lock, and a CI time budget in the README measured on two cores.
-     - The CI budget of the one-include work.
-     - open (the CI budget and the shared bench include are not built yet)
+     - Every OTA deck takes the circuit from ``bench/biquad.inc``, the lock from ``bench/lock.inc`` and a checked operating point from ``bench/oppoint.inc``, from starting guesses instead of a supply sweep. signoff's spec check fell from 432 to 59 s and its faults from 266 to 93 s (``signoff run signoff/notch.toml --only rebuilt,spec,faults`` on this 8-core machine), one offset sample takes about 1 s of CPU, and the tests run one file a process in parallel (4.5 minutes wall, bounded by ``ota_large.test``). The same 10 offset samples agree with the supply-sweep start within 1 nV under signoff.
+     - The CI time budget measured on two cores, not made yet.
+     - open (the two-core budget and the biquad decks on the includes)
    * - DR5-2
      - A start-up bench that begins at the working state passes with a stuck common-mode loop or a dead start-up branch.
      - medium
-     - Start-up benches start from ``.ic`` at each rail with ``uic`` at every corner, and never from the working state.
-     - ``bench/ota_startup.sp`` today starts from each rail, from the drivers off, from a supply ramp and with the inputs held low, and the faults ``ota_startup_stuck`` and ``ota_no_startup`` fail it; the biquad's ``startup`` bench is not built yet.
+     - ``bench/ota_startup.sp`` takes the lock from the include but not the operating point, and starts from ``.ic`` at each rail, from the drivers off, from a supply ramp and with the inputs held low, at every corner. It keeps ``.ic`` without ``uic``, because ``uic`` starts the kit's devices from inconsistent charges and throws the quads' inner nodes to about -119 V in the first step; the held ``.ic`` still starts every node at its rail.
+     - The faults ``ota_startup_stuck`` and ``ota_no_startup`` fail it in signoff; the biquad's ``startup`` bench is not built yet.
      - OTA built and passing; biquad open (``lsf:bench:startup``)
    * - DR5-3
      - The chosen point's biquad figures came from a study with the standard-threshold pair, and the all-lvt OTA swings less at sf 0 C than that corner needs.

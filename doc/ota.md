@@ -293,7 +293,7 @@ The OTA's rows in `signoff/notch.toml` are binding. Each stands in `signoff/pend
 
 On the extracted quads and array (`signoff run signoff/notch.toml --only drc,lvs,pex,spec,faults`) the least figures at the six corners are: A0 72.0 dB, crossover 221 kHz and margins 71.3 and 66.2 degrees (all ff 70 C); supply 2.837 uA most (ff 70 C); common-mode error 6.8 mV most, and the same at 20 ms after every start (ss 70 C); drivers-off settling 0.033 ms (ss 70 C); swing 101.8 mV at 20 % gain loss and 123.4 mV at 1 % HD3 (ss 0 C); offset sigma 0.631 mV (tt 0 C, 30 samples).
 
-With this OTA the hand analysis puts a 15.4 fF pair beside `Gin`'s direct pair, from the same input phase, which raises the least depth over the corners from 50.0 to 53.1 dB (Hand sizing, Compensation, from `make sizing`). Without it integrator A's phase error is 0.137 degrees at most (sf 0 C), within the allotment. The pick is the capacitor that gives the largest least depth, so that the compensation bench has two netlists to compare (review of the design, DR5-4).
+With this OTA the hand analysis puts a 15.4 fF pair beside `Gin`'s direct pair, from the same input phase, which raises the least depth over the corners from 50.0 to 53.1 dB (Hand sizing, Compensation, from `make sizing`). Without it integrator A's phase error is 0.138 degrees at most (sf 0 C), within the allotment. The pick is the capacitor that gives the largest least depth, so that the compensation bench has two netlists to compare (review of the design, DR5-4).
 
 ## Hand headroom model
 

@@ -75,7 +75,7 @@ The phase error at integrator A is phi = k sum(gA + gB) / (A0 G) - w0 / (beta wu
 | ss_0 | 2.58 | 0.0202 | 0.0087 | -0.1385 | -0.0295 | -0.1270 | 50.7 | -0.0828 | 54.1 |
 | ss_70 | 3.04 | 0.0242 | 0.0185 | -0.0845 | -0.0180 | -0.0788 | 54.9 | -0.0347 | 61.1 |
 | ff_0 | 7.43 | 0.0806 | 0.0189 | -0.0154 | -0.0033 | 0.0463 | 60.4 | 0.0904 | 54.4 |
-| ff_70 | 7.37 | 0.0975 | 0.0234 | -0.0125 | -0.0027 | 0.0615 | 57.8 | 0.1057 | 53.1 |
+| ff_70 | 7.37 | 0.0975 | 0.0234 | -0.0125 | -0.0027 | 0.0615 | 57.8 | 0.1056 | 53.1 |
 | sf_0 | 2.82 | 0.0274 | 0.0146 | -0.1503 | -0.0320 | -0.1375 | 50.0 | -0.0934 | 53.1 |
 | fs_0 | 6.16 | 0.0661 | 0.0177 | -0.0122 | -0.0026 | 0.0362 | 62.5 | 0.0803 | 55.5 |
 
@@ -85,7 +85,7 @@ Run: `tclsh analysis/sizing.tcl -data build/analysis -ota build/analysis -otaben
 
 A compensation capacitor Cc must sit in parallel with the devices whose term it trims, from the input phase that they carry. Beside `Gin`'s direct pair, from each input phase to the same-side virtual ground of integrator A, it adds s Cc to the differential current and leads by Cc / C. Beside the cross pair, from the opposite input phase, it subtracts s Cc and lags by as much. The distributed residual of a quad is a lag, because the direct pair holds more channel charge than the cross pair, so only the same-phase capacitor can cancel it. From the opposite phase the capacitor adds the same lag again. This corrects the plan, which draws the compensation as a cross-coupled capacitor from the opposite input phase, as in the paper's Fig. 1. That wiring holds only where the resistor it compensates is itself cross-wired. The study bench `bench/integrator.sp` wires its capacitor in parallel with the direct pair.
 
-Cc is sized for the largest least depth over the corners. It is used even where every corner meets the phase allotment without it, because it still deepens the shallowest corner and gives the compensation bench a second netlist to compare. No capacitor is used when the best one rounds to 0 fF or raises the least depth by less than 1 dB. A pair of 15.4 fF is used beside `Gin`'s direct pair, from the same input phase, because without it the phase error at integrator A is at most 0.137 degrees (sf_0), within the 0.2 degree allotment, and with it the least depth over the corners rises from 50.0 to 53.1 dB, the most that one capacitor gives. Drawn from the same MIM as C, it turns integrator A by Cc / C = 0.044 degrees toward a lead at every corner. It deepens the notch at ss_0, ss_70 and sf_0 and costs depth at tt_27, tt_0, tt_70, ff_0, ff_70 and fs_0. The value is where sf_0, which a larger capacitor would deepen, and ff_70, which it would make shallower, reach about the same depth (53.1 and 53.1 dB).
+Cc is sized for the largest least depth over the corners. It is used even where every corner meets the phase allotment without it, because it still deepens the shallowest corner and gives the compensation bench a second netlist to compare. No capacitor is used when the best one rounds to 0 fF or raises the least depth by less than 1 dB. A pair of 15.4 fF is used beside `Gin`'s direct pair, from the same input phase, because without it the phase error at integrator A is at most 0.138 degrees (sf_0), within the 0.2 degree allotment, and with it the least depth over the corners rises from 50.0 to 53.1 dB, the most that one capacitor gives. Drawn from the same MIM as C, it turns integrator A by Cc / C = 0.044 degrees toward a lead at every corner. It deepens the notch at ss_0, ss_70 and sf_0 and costs depth at tt_27, tt_0, tt_70, ff_0, ff_70 and fs_0. The value is where sf_0, which a larger capacitor would deepen, and ff_70, which it would make shallower, reach about the same depth (53.1 and 53.1 dB).
 
 ## OTA
 
@@ -97,14 +97,14 @@ The budget above uses the loaded gain and crossover of `lsf_ota` at each corner 
 
 | corner | A0 from bench/ota.sp (dB) | crossover from bench/ota.sp (kHz) | (gA + gB) / G | gain lead (deg) | bandwidth lag (deg) | phi without Cc (deg) | least A0 for the lead (dB) | A0 over the least (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | 75.1 | 303.9 | 4.84 | 0.0450 | 0.0189 | -0.0118 | 62.1 | 13.0 |
+| tt_27 | 75.1 | 303.8 | 4.84 | 0.0450 | 0.0189 | -0.0118 | 62.1 | 13.0 |
 | tt_0 | 75.2 | 352.2 | 4.73 | 0.0435 | 0.0163 | -0.0188 | 61.9 | 13.3 |
-| tt_70 | 74.6 | 255.3 | 4.98 | 0.0488 | 0.0224 | -0.0038 | 62.4 | 12.2 |
-| ss_0 | 76.6 | 658.1 | 2.58 | 0.0202 | 0.0087 | -0.1270 | 56.7 | 19.9 |
+| tt_70 | 74.6 | 255.5 | 4.98 | 0.0488 | 0.0224 | -0.0038 | 62.4 | 12.2 |
+| ss_0 | 76.6 | 657.9 | 2.58 | 0.0202 | 0.0087 | -0.1270 | 56.7 | 19.9 |
 | ss_70 | 76.5 | 309.6 | 3.04 | 0.0242 | 0.0185 | -0.0788 | 58.1 | 18.3 |
-| ff_0 | 73.8 | 302.8 | 7.43 | 0.0806 | 0.0189 | 0.0463 | 65.9 | 7.9 |
-| ff_70 | 72.0 | 244.6 | 7.37 | 0.0975 | 0.0234 | 0.0615 | 65.8 | 6.2 |
-| sf_0 | 74.7 | 392.7 | 2.82 | 0.0274 | 0.0146 | -0.1375 | 57.5 | 17.3 |
+| ff_0 | 73.8 | 302.7 | 7.43 | 0.0806 | 0.0189 | 0.0463 | 65.9 | 7.9 |
+| ff_70 | 72.0 | 244.5 | 7.37 | 0.0975 | 0.0234 | 0.0615 | 65.8 | 6.2 |
+| sf_0 | 74.7 | 391.7 | 2.82 | 0.0274 | 0.0146 | -0.1375 | 57.5 | 17.3 |
 | fs_0 | 73.9 | 323.0 | 6.16 | 0.0661 | 0.0177 | 0.0362 | 64.2 | 9.6 |
 
 A row on the bench's A0 taken from the least A0 column holds the gain lead alone within the allotment. It leaves nothing for the bandwidth lag and the distributed residual, which the phase error row still counts.
@@ -260,7 +260,7 @@ Each row takes the worst corner. A corner is picked by its figure alone, so the 
 | --- | --- | --- | --- | --- |
 | lowest notch | <= 80.0 Hz | ff_0 | 11.778 | pass |
 | highest notch | >= 125.0 Hz | ss_0 | 179.130 | pass |
-| depth at the lock | >= 40.0 dB | sf_0 | 53.054 | pass |
+| depth at the lock | >= 40.0 dB | sf_0 | 53.051 | pass |
 | phase error at integrator A | <= 0.2 deg | ff_70 | 0.106 | pass |
 | depth with the 10 Hz signal | >= 40.0 dB | sf_0 | 43.056 | pass |
 | quad swing over cross overdrive | <= 0.5 | sf_0 | 0.379 | pass |
