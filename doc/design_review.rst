@@ -461,8 +461,8 @@ The plan's fifth round (cases DR5-1 to DR5-6 in the plan's review record) follow
      - On a 2-core machine the CI allotments add to more than the 45 minutes kept, before any biquad bench, mismatch sample or biquad fault; each offset sample under signoff swept the supply before its one operating point, about 80 s a sample.
      - high
      - Every OTA deck takes the circuit from ``bench/biquad.inc``, the lock from ``bench/lock.inc`` and a checked operating point from ``bench/oppoint.inc``, from starting guesses instead of a supply sweep. signoff's spec check fell from 432 to 59 s and its faults from 266 to 93 s (``signoff run signoff/notch.toml --only rebuilt,spec,faults`` on this 8-core machine), one offset sample takes about 1 s of CPU, and the tests run one file a process in parallel (4.5 minutes wall, bounded by ``ota_large.test``). The same 10 offset samples agree with the supply-sweep start within 1 nV under signoff.
-     - The CI time budget measured on two cores, not made yet.
-     - open (the two-core budget and the biquad decks on the includes)
+     - The CI time budget in the README: a clean-clone ``.ci/run`` pinned to two cores took 722 s (spec 187 s, faults 126 s, tests 265 s), and the biquad's benches, 40 samples and faults are estimated at about 21 minutes more.
+     - built; the biquad decks take the includes when they are written
    * - DR5-2
      - A start-up bench that begins at the working state passes with a stuck common-mode loop or a dead start-up branch.
      - medium

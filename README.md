@@ -40,6 +40,22 @@ On a fresh machine, from the top of the repository:
 
 The library builds the quads of 13, 9, 6 and 1 segments of 0.42/20 um, the array `lsf_capmim_c26_12_12_s28p7`, the pairs `lsf_diffpair_w5_l4_f4` and `lsf_diffpair_w2p5_l20_f4` and the mirrors `lsf_mirror_n_w2_l8_a1_b2`, `lsf_mirror_p_w2_l8_a1_b2` and `lsf_mirror_n_w4_l16_a1_b2`. A point in a size is written as `p`, so `lsf_quad_w0p42_l20_n13` is the 13-segment quad.
 
+## CI time
+
+`.ci/run` must end within 45 minutes as clock time on a 2-core machine. The last clean-clone runs on this machine, at the same commit, one pinned to two cores (`taskset -c 0,1 bash .ci/run`) and one to six, took:
+
+| stage | 2 cores (s) | 6 cores (s) |
+| --- | --- | --- |
+| install, layouts, hand analysis's data | 143 | 139 |
+| tests, one process a file (`ota_large.test` bounds it) | 265 | 269 |
+| layout checker | 1 | 1 |
+| signoff: drc, lvs, pex | 40 | 20 |
+| signoff: spec (OTA benches at six corners, 30 offset samples) | 187 | 64 |
+| signoff: faults (12) | 126 | 98 |
+| whole run | 722 | 570 |
+
+Still to come, estimated on two cores from one run's cost: the biquad's tuned benches with their 0.3 s transients at six corners (three transients of 35 to 150 s of CPU a corner), about 900 s; 40 self-tuned mismatch samples at about 10 s of CPU each, about 200 s; the biquad's faults, about 150 s. That adds to about 33 minutes in all, inside the 45.
+
 ## Documents
 
 The design is described in `doc/`: the library's use (`doc/usage.md`), the quad (`doc/quad.md`), the hand sizing (`doc/sizing.md`, generated), the capacitor array and guard rings (`doc/capmim.md`), the input pair (`doc/diffpair.md`), the mirrors (`doc/mirror.md`) and the OTA (`doc/ota.md`). The design review's findings with the state of their tests are in `doc/design_review.rst`.
