@@ -200,7 +200,7 @@ With the 32 um resistor the zero (305 kHz by hand) sits at the crossover, and th
 
 ## Start-up, swing and offset
 
-`bench/ota_startup.sp`, `bench/ota_swing.sp` and `bench/ota_offset.sp` hold `lsf_ota` in the same circuit as `bench/ota.sp`. ngspice's own start fails on this circuit, and its gmin stepping can land on a state that is no equilibrium. So each deck first sweeps the supply from 0 V and takes the end values as its starting guess. The start-up and swing tables below come from `tclsh bench/run.tcl` on copies of the decks that include the cells signoff extracts, as in Figures per corner. The six corners were also run by `signoff run signoff/notch.toml --only drc,lvs,pex,spec,faults`, and the rows' least figures there are given under Rows.
+`bench/ota_startup.sp`, `bench/ota_swing.sp` and `bench/ota_offset.sp` hold `lsf_ota` in the same circuit as `bench/ota.sp`. ngspice's own start fails on this circuit, and its gmin stepping can land on a state that is no equilibrium. The tables below were made while each deck still swept the supply from 0 V for its starting guess. The decks now take the starting guesses and the checked operating point of the bench includes (Using the library and the benches), and with them the swing at tt 27 C moved by 0.01 mV, signoff's rows at the six corners by 0.01 mV or less, and the first 10 offset samples by under 1 nV. The start-up and swing tables below come from `tclsh bench/run.tcl` on copies of the decks that include the cells signoff extracts, as in Figures per corner. The six corners were also run by `signoff run signoff/notch.toml --only drc,lvs,pex,spec,faults`, and the rows' least figures there are given under Rows.
 
 Start-up: five starts, each run for 20 ms at the lock. Every node of the integrator at VSS; every node at VDD; the drivers off (the first-stage outputs and their diodes at VDD, the rest at VSS); a 100 us ramp of VDD, VCM and IBIAS; and the filter's inputs held at VSS for 5 ms. At every corner and crossing run, every start ends with the common mode within 0.002 mV of the operating point's and the differential output under 0.02 mV. Settling to within 10 mV takes 10 to 46 us from the rails, the drivers-off state and the held inputs, and 94 to 101 us from the ramp.
 
