@@ -6,7 +6,7 @@
 * pwl can be reset for a start-up. The quads' guard rings have their own
 * source, so that vdd feeds only the OTA and IBIAS.
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
-vrings rings 0 {vdd}
+vrings rings 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vwell well 0 dc {vwell} pwl(0 {vwell} 1 {vwell})
 vcm cm 0 dc {vcm} pwl(0 {vcm} 1 {vcm})
 ibias vdd ibias dc {ibias} pwl(0 {ibias} 1 {ibias})

@@ -71,7 +71,7 @@ echo "startup_end_ms = 20"
 *   vss   every node at VSS
 *   vdd   every node at VDD
 *   off   first-stage outputs, their diodes and the start-up's bias at VDD, the rest at VSS
-*   ramp  VDD, VCM, the wells, the inputs and IBIAS ramp up from 0 in 100 us
+*   ramp  VDD with the guard rings, VCM, the wells, the inputs and IBIAS ramp up from 0 in 100 us
 *   held  as vss, with the filter's inputs at VSS until 5 ms
 set names = ( vss vdd off ramp held )
 foreach run 1 2 3 4 5
@@ -89,6 +89,7 @@ foreach run 1 2 3 4 5
   alter vgc dc = $middle
   if $run = 4
     alter @vdd[pwl] = [ 0 0 100u $&supply ]
+    alter @vrings[pwl] = [ 0 0 100u $&supply ]
     alter @vcm[pwl] = [ 0 0 100u $&commonmode ]
     alter @vwell[pwl] = [ 0 0 100u $&wellvoltage ]
     alter @vinput[pwl] = [ 0 0 100u $&commonmode ]
