@@ -533,3 +533,9 @@ The move of ``lsf_ota`` onto the listed transistors was reviewed as an architect
      - The OTA page gives the built sizes and the lever sweep that chose them. OTA B's share is measured once the biquad has two real OTAs.
      - The biquad's ``noise`` bench.
      - open (``lsf:budget:ota_noise``, ``lsf:bench:noise``)
+   * - DR6-5
+     - Found after this review: as integrator B, the common-mode margin is under 60 degrees at tt and ff (49.9, ff 70 C).
+     - low
+     - None: no specification row sets a margin. Documents claim integrator A only.
+     - no project bench
+     - open

@@ -1,6 +1,6 @@
 # The OTA
 
-Each integrator of the biquad uses one `lsf_ota`, a fully balanced two-stage Miller OTA with continuous-time common-mode feedback and a start-up circuit. Its schematic is `netlist/lsf_ota.spice`; its layout is not drawn yet, so signoff holds its rows on the schematic, with the quads and the capacitor array extracted. Every transistor in it is one of the specification's list. This page gives the design point that the OTA is built for, the topology and devices, how the schematic was reached and moved onto the listed transistors, its figures at every corner and crossing, the figures it must meet, and the hand model of its devices.
+Each integrator of the biquad uses one `lsf_ota`, a fully balanced two-stage Miller OTA with continuous-time common-mode feedback and a start-up circuit. Its schematic is `netlist/lsf_ota.spice`; its layout is not drawn yet, so signoff holds its rows on the schematic, loaded as integrator A, with the quads and the capacitor array extracted. Every transistor in it is one of the specification's list. This page gives the design point that the OTA is built for, the topology and devices, how the schematic was reached and moved onto the listed transistors, its figures at every corner and crossing, the figures it must meet, and the hand model of its devices.
 
 ## Design point
 
@@ -153,7 +153,7 @@ The six corners come from `signoff run signoff/notch.toml --only drc,lvs,pex,spe
 | ff 70 C, low passives, 1.14 V | 0.1134 | 71.1 | 220 | 71.3 | 49.7 | 66.3 | 2.837 | 4.87 | 470 / 177 | 33.0 |
 | sf 0 C, 1.14 V | 0.1235 | 68.3 | 294 | 78.9 | 47.6 | 77.8 | 2.831 | 4.58 | 445 / 155 | 11.8 |
 
-Every binding row holds at the six corners. The least A0 is 72.0 dB at ff 70 C, against the row's 70 dB. The least margins are 71.3 degrees (differential) and 66.2 degrees (common mode), both at ff 70 C. At the crossings, A0 is 69.3 dB at fs 70 C, 0.7 dB under the row's 70 dB. This is a crossing miss (`lsf:crossing:ota_a0_fs_70`). There the loads keep 119 mV (Headroom of the schematic), and the quads' self-admittance at the fs 70 C lock is 5.7 times G against 7.4 at ff 0 C, so the gain lead stays inside its allotment down to about 64 dB (DR4-1). OTA A's noise at the output, half of the OTA flicker allotment in power, is missed at ff 0 C and ff 70 C. That row is information only, as the specification's noise row is. The quads' self-admittance lifts the noise gain to 14.7 at ff 70 C. At 1.14 V the OTA loses 0.9 to 1.8 dB of A0 at ss 0 C and ff 70 C and none of its margins. The run at sf 0 C and 1.14 V was added after the review of this OTA (DR6-2): A0 falls to 68.3 dB there, because the pair keeps only 68 mV of VDS - VDSAT, and that crossing is listed (`lsf:crossing:ota_sf_0_low_supply`). The runs at 1.14 V are read from their logs where `bench/run.tcl` refused a gmin-stepping message.
+Every binding row holds at the six corners with `lsf_ota` as integrator A and an ideal integrator B. As integrator B, whose outputs also drive C2 and Cf, its common-mode margin fails the 60 degree row at tt and ff, at 0 and 70 C. The least A0 is 72.0 dB at ff 70 C, against the row's 70 dB. The least margins are 71.3 degrees (differential) and 66.2 degrees (common mode), both at ff 70 C. At the crossings, A0 is 69.3 dB at fs 70 C, 0.7 dB under the row's 70 dB. This is a crossing miss (`lsf:crossing:ota_a0_fs_70`). There the loads keep 119 mV (Headroom of the schematic), and the quads' self-admittance at the fs 70 C lock is 5.7 times G against 7.4 at ff 0 C, so the gain lead stays inside its allotment down to about 64 dB (DR4-1). OTA A's noise at the output, half of the OTA flicker allotment in power, is missed at ff 0 C and ff 70 C. That row is information only, as the specification's noise row is. The quads' self-admittance lifts the noise gain to 14.7 at ff 70 C. At 1.14 V the OTA loses 0.9 to 1.8 dB of A0 at ss 0 C and ff 70 C and none of its margins. The run at sf 0 C and 1.14 V was added after the review of this OTA (DR6-2): A0 falls to 68.3 dB there, because the pair keeps only 68 mV of VDS - VDSAT, and that crossing is listed (`lsf:crossing:ota_sf_0_low_supply`). The runs at 1.14 V are read from their logs where `bench/run.tcl` refused a gmin-stepping message.
 
 ## Headroom of the schematic
 
@@ -291,7 +291,7 @@ The OTA's rows in `signoff/notch.toml` are binding. Each stands in `signoff/pend
 | `ota_swing_gain_loss`, `ota_swing_hd3` | 99 mV a side or more | integrator A's largest need, 88.5 mV at ff 0 C, with 10 mV of common-mode error |
 | `ota_offset_sigma` | 1 mV or less, 30 fixed-seed samples | the offset that the swing budget first took |
 
-On the extracted quads and array (`signoff run signoff/notch.toml --only drc,lvs,pex,spec,faults`) the least figures at the six corners are: A0 72.0 dB, crossover 221 kHz and margins 71.3 and 66.2 degrees (all ff 70 C); supply 2.837 uA most (ff 70 C); common-mode error 6.8 mV most, and the same at 20 ms after every start (ss 70 C); drivers-off settling 0.033 ms (ss 70 C); swing 101.8 mV at 20 % gain loss and 123.4 mV at 1 % HD3 (ss 0 C); offset sigma 0.631 mV (tt 0 C, 30 samples).
+On the extracted quads and array (`signoff run signoff/notch.toml --only drc,lvs,pex,spec,faults`) the least figures at the six corners, as integrator A, are: A0 72.0 dB, crossover 221 kHz and margins 71.3 and 66.2 degrees (all ff 70 C); supply 2.837 uA most (ff 70 C); common-mode error 6.8 mV most, and the same at 20 ms after every start (ss 70 C); drivers-off settling 0.033 ms (ss 70 C); swing 101.8 mV at 20 % gain loss and 123.4 mV at 1 % HD3 (ss 0 C); offset sigma 0.631 mV (tt 0 C, 30 samples).
 
 With this OTA the hand analysis puts a 15.4 fF pair beside `Gin`'s direct pair, from the same input phase, which raises the least depth over the corners from 50.0 to 53.1 dB (Hand sizing, Compensation, from `make sizing`). Without it integrator A's phase error is 0.138 degrees at most (sf 0 C), within the allotment. The pick is the capacitor that gives the largest least depth, so that the compensation bench has two netlists to compare (review of the design, DR5-4).
 
