@@ -534,8 +534,8 @@ The move of ``lsf_ota`` onto the listed transistors was reviewed as an architect
      - The biquad's ``noise`` bench.
      - open (``lsf:budget:ota_noise``, ``lsf:bench:noise``)
    * - DR6-5
-     - Found after this review: as integrator B, the common-mode margin is under 60 degrees at tt and ff (49.9, ff 70 C).
+     - A two-OTA biquad run outside the project: as integrator B, the common-mode margin falls under 60 degrees at tt and ff.
      - low
-     - None: no specification row sets a margin. Documents claim integrator A only.
-     - no project bench
+     - No specification row sets a margin; documents claim integrator A only.
+     - nothing; not repeated here
      - open
